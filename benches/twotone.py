@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""VENLA two-tone bench: five transients in parallel, then IIP3 and slope."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from venla.iip3 import ExtractionError, fit_iip3, level_figures, read_wrdata, tone_spectrum  # noqa: E402
+
+F1, F2 = 2.40e9, 2.48e9
+BEAT = 1 / (F2 - F1)
+CODE = 4
+
+# Two beat periods after 30 ns of settling, on a 1 ps grid. The step and
+# tolerances put the numerical floor about 150 dB under the tones at tt.
+SETTLE = 30e-9
+RECORD = 2 * BEAT
+STEP = 1e-12
+OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18"
+
+RUNS = [(-38, 1), (-35, 1), (-32, 1), (-35, 0), (-32, 0)]
+
+# ngspice messages that void a run
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
+
+
+def top_netlist():
+    """ip/venla.sp without its includes of the signed-off cells, which come from signoff."""
+    text = (ROOT / "ip" / "venla.sp").read_text()
+    cells = re.findall(r"(?im)^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    lines = []
+    for line in text.splitlines():
+        include = re.match(r"(?i)\.include\s+(\S+)", line)
+        if include and Path(include[1]).stem in cells:
+            continue
+        if include:
+            line = f".include {ROOT / 'ip' / include[1]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def deck(pin, auxen, output):
+    vemf = (8 * 50 * 1e-3 * 10 ** (pin / 10)) ** 0.5
+    return f"""* VENLA two-tone, {pin} dBm a tone, auxen {auxen}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{top_netlist()}
+.param code={CODE} auxen={auxen}
+.include {ROOT / 'benches' / 'fixture.inc'}
+
+vsupply vdd 0 {{vdd}}
+ibench pref 0 100u
+
+* two tones of {pin} dBm available power each from 50 ohm
+vtone1 src1 0 dc 0 sin(0 {vemf:.9e} {F1:.6e} 0 0 0)
+vtone2 src src1 dc 0 sin(0 {vemf:.9e} {F2:.6e} 0 0 0)
+rsource src rfin 50
+rload rfout 0 50
+
+.options {OPTIONS}
+.control
+save v(rfout)
+tran {STEP:.3e} {SETTLE + RECORD:.6e} {SETTLE:.6e} {STEP:.3e}
+linearize v(rfout)
+wrdata {output} v(rfout)
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    jobs = []
+    for pin, auxen in RUNS:
+        name = f"twotone_{'on' if auxen else 'off'}_{-pin}"
+        (folder / f"{name}.sp").write_text(deck(pin, auxen, folder / f"{name}.txt"))
+        log = open(folder / f"{name}.log", "w")
+        start = time.monotonic()
+        jobs.append((pin, auxen, name, start, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+
+    failed = []
+    for pin, auxen, name, start, process in jobs:
+        process.wait()
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        print(f"{name}: {time.monotonic() - start:.0f} s of ngspice", file=sys.stderr)
+        if process.returncode or FAILURE.search(text) or not (folder / f"{name}.txt").exists():
+            failed.append(name)
+    if failed:
+        print(f"twotone: ngspice failed in {', '.join(failed)}; see {folder}", file=sys.stderr)
+        return 1
+
+    try:
+        levels = {True: [], False: []}
+        for pin, auxen, name, _, _ in jobs:
+            t, v = read_wrdata(folder / f"{name}.txt")
+            levels[bool(auxen)].append(level_figures(tone_spectrum(t, v, F1, F2), pin))
+        on = fit_iip3(levels[True], at_dbm=-35)
+        off = fit_iip3(levels[False], at_dbm=-35)
+    except ExtractionError as error:
+        print(f"twotone: {error}", file=sys.stderr)
+        return 1
+
+    print(f"iip3_dbm = {on.iip3_dbm:.3f}")
+    print(f"im3_slope = {on.im3_slope:.3f}")
+    print(f"im3_slope = {on.im3_slope_lower:.3f}")
+    print(f"im3_slope = {on.im3_slope_upper:.3f}")
+    print(f"mgtr_gain_db = {on.iip3_dbm - off.iip3_dbm:.3f}")
+    print(f"iip3_off_dbm = {off.iip3_dbm:.3f}")
+    print(f"floor_below_tones_db = {min(on.floor_below_tones_db, off.floor_below_tones_db):.1f}")
+    print(f"code = {CODE}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

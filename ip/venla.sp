@@ -1,0 +1,37 @@
+* venla: 2.4 GHz MGTR low-noise amplifier, top level
+
+.include venla_coil.sp
+.include venla_core.sp
+.include venla_bias.sp
+.include venla_trim.sp
+
+.subckt venla rfin rfout iref t2 t1 t0 auxen vdd vss
+.param lg=8n ls=0.7n ld=3n
+
+* input match
+xlg rfin in venla_coil l={lg}
+xcm in gm cap_cmim w=58u l=58u
+xca in ga cap_cmim w=58u l=58u
+xcgx in s cap_cmim w=13u l=13u
+xrm iref gm vss rhigh w=0.5u l=9.2u
+xra va ga vss rhigh w=0.5u l=9.2u
+xls s vss venla_coil l={ls}
+
+* transconductor and cascode
+xcore gm ga s dr iref va vcas vss venla_core
+
+* load tank and tap
+xld vdd dr venla_coil l={ld}
+xct dr vss cap_cmim w=18u l=18u
+xc1 dr rfout cap_cmim w=20u l=20u
+xc2 rfout vss cap_cmim w=28u l=28u
+
+* bias and trim
+xbias iref vcas vbp vdd vss venla_bias
+xtrim va vbp t2 t1 t0 auxen vdd vss venla_trim
+
+* decoupling
+xcvb iref vss cap_cmim w=36u l=36u
+xcva va vss cap_cmim w=36u l=36u
+xcdd vdd vss cap_cmim w=80u l=80u
+.ends venla

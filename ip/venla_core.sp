@@ -1,0 +1,31 @@
+* venla_core: MGTR transconductor, cascode and the two control transistors
+
+.subckt venla_core gm ga s dr vb va vcas vss
+
+* main transistor, 5 mA at gm/ID of about 6 (g3 < 0)
+* 1.6 um fingers so that CTm is one finger of the same device
+xmt x gm s vss sg13_lv_nmos w=80u l=0.13u ng=50
+
+* auxiliary transistor, rising flank of its g3 (Vgs near 0.45 V)
+* 2 um fingers, CTs below is two of them: ratio K = 20
+xst x ga s vss sg13_lv_nmos w=80u l=0.13u ng=40
+
+* cascode, gm/ID near 14 to keep vcas low at 1.08 V
+xmc dr vcas x vss sg13_lv_nmos w=800u l=0.13u ng=200
+
+* CTm: one MT finger, N = 50, under a 1/50 replica of the cascode
+* iref enters at vb, the top of the stack
+xcm xr vb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xcr vb vcas xr vss sg13_lv_nmos w=16u l=0.13u ng=4
+
+* CTs: two ST fingers, diode at vss, takes the DAC current
+xcs va va vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* estimated wire loads
+cwx x vss 60f
+cws s vss 40f
+cwd dr vss 40f
+cwm gm vss 10f
+cwa ga vss 10f
+cwr xr vss 2f
+.ends venla_core

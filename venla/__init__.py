@@ -1,0 +1,1 @@
+"""VENLA 2.4 GHz LNA: product measurement code."""
