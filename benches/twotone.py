@@ -67,6 +67,7 @@ rload rfout 0 50
 .control
 save v(rfout)
 tran {STEP:.3e} {SETTLE + RECORD:.6e} {SETTLE:.6e} {STEP:.3e}
+rusage trantime tranpoints
 linearize v(rfout)
 wrdata {output} v(rfout)
 .endc
@@ -88,7 +89,11 @@ def main():
     for pin, auxen, name, start, process in jobs:
         process.wait()
         text = (folder / f"{name}.log").read_text(errors="replace")
-        print(f"{name}: {time.monotonic() - start:.0f} s of ngspice", file=sys.stderr)
+        seconds = re.search(r"(?im)^transient analysis time\s*=\s*(\S+)", text)
+        points = re.search(r"(?im)^transient timepoints\s*=\s*(\S+)", text)
+        if seconds and points:
+            step = float(seconds[1]) / float(points[1])
+            print(f"{name}: {time.monotonic() - start:.0f} s, {step * 1e3:.2f} ms a time step", file=sys.stderr)
         if process.returncode or FAILURE.search(text) or not (folder / f"{name}.txt").exists():
             failed.append(name)
     if failed:

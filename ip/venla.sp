@@ -6,13 +6,13 @@
 .include venla_trim.sp
 
 .subckt venla rfin rfout iref t2 t1 t0 auxen vdd vss
-.param lg=8n ls=0.7n ld=3n
+.param lg=8n ls=0.7n ld=4.1n
 
 * input match
 xlg rfin in venla_coil l={lg}
 xcm in gm cap_cmim w=58u l=58u
 xca in ga cap_cmim w=58u l=58u
-xcgx in s cap_cmim w=13u l=13u
+xcgx in s cap_cmim w=12u l=12u
 xrm iref gm vss rhigh w=0.5u l=9.2u
 xra va ga vss rhigh w=0.5u l=9.2u
 xls s vss venla_coil l={ls}
@@ -21,10 +21,10 @@ xls s vss venla_coil l={ls}
 xcore gm ga s dr iref va vcas vss venla_core
 
 * load tank and tap
+* Mcas's drain and the tap tune Ld to 2.44 GHz without a fixed tank capacitor
 xld vdd dr venla_coil l={ld}
-xct dr vss cap_cmim w=18u l=18u
 xc1 dr rfout cap_cmim w=20u l=20u
-xc2 rfout vss cap_cmim w=28u l=28u
+xc2 rfout vss cap_cmim w=36u l=36u
 
 * bias and trim
 xbias iref vcas vbp vdd vss venla_bias
@@ -33,5 +33,7 @@ xtrim va vbp t2 t1 t0 auxen vdd vss venla_trim
 * decoupling
 xcvb iref vss cap_cmim w=36u l=36u
 xcva va vss cap_cmim w=36u l=36u
+* 20 pF, because Mcas's gate capacitance takes RF current from vcas
+xcvc vcas vss cap_cmim w=115u l=115u
 xcdd vdd vss cap_cmim w=80u l=80u
 .ends venla

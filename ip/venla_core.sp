@@ -6,9 +6,9 @@
 * 1.6 um fingers so that CTm is one finger of the same device
 xmt x gm s vss sg13_lv_nmos w=80u l=0.13u ng=50
 
-* auxiliary transistor, rising flank of its g3 (Vgs near 0.45 V)
-* 2 um fingers, CTs below is two of them: ratio K = 20
-xst x ga s vss sg13_lv_nmos w=80u l=0.13u ng=40
+* auxiliary transistor, 50 to 190 uA on the rising flank of its g3
+* 2 um fingers, CTs below is eight of them: ratio K = 10
+xst x ga s vss sg13_lv_nmos w=160u l=0.13u ng=80
 
 * cascode, gm/ID near 14 to keep vcas low at 1.08 V
 xmc dr vcas x vss sg13_lv_nmos w=800u l=0.13u ng=200
@@ -18,8 +18,8 @@ xmc dr vcas x vss sg13_lv_nmos w=800u l=0.13u ng=200
 xcm xr vb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 xcr vb vcas xr vss sg13_lv_nmos w=16u l=0.13u ng=4
 
-* CTs: two ST fingers, diode at vss, takes the DAC current
-xcs va va vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* CTs: eight ST fingers, diode at vss, takes the DAC current
+xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * estimated wire loads
 cwx x vss 60f

@@ -2,36 +2,32 @@
 
 .subckt venla_trim va vbp t2 t1 t0 auxen vdd vss
 
-* enable logic: bit AND auxen, active low at the switches
-xlin ab auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xlip ab auxen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, static logic
-xn2a e2 t2 m2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xn2b m2 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xp2a e2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, static logic
-xp2b e2 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, static logic
-xn1a e1 t1 m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xn1b m1 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xp1a e1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, static logic
-xp1b e1 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, static logic
-xn0a e0 t0 m0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xn0b m0 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, static logic
-xp0a e0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, static logic
-xp0b e0 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, static logic
+* enable logic, minimum-size static gates
+* switch gates are bit NAND auxen, active low
+xlin ab auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlip ab auxen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn2a e2 t2 m2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xn2b m2 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2a e2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp2b e2 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xn1a e1 t1 m1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xn1b m1 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp1a e1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp1b e1 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xn0a e0 t0 m0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xn0b m0 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp0a e0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp0b e0 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* base, always on with auxen: 10 unit cells
+* base, always on with auxen: 5 unit cells
 xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xub_2 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xub_3 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xub_4 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xub_5 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_6 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_7 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_8 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_9 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_10 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xsb db ab va vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ 1u per uA, equal drop per group
+xsb db ab va vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
-* t2: 12 unit cells
+* t2: 8 unit cells
 xu2_1 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xu2_2 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu2_3 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
@@ -40,26 +36,19 @@ xu2_5 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu2_6 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu2_7 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu2_8 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_9 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_10 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_11 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_12 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xs2 d2 e2 va vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ 1u per uA, equal drop per group
+xs2 d2 e2 va vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ 1u per uA, equal drop per group
 
-* t1: 6 unit cells
+* t1: 4 unit cells
 xu1_1 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xu1_2 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu1_3 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu1_4 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu1_5 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu1_6 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xs1 d1 e1 va vdd sg13_lv_pmos w=6u l=0.13u ng=1 $ 1u per uA, equal drop per group
+xs1 d1 e1 va vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
-* t0: 3 unit cells
+* t0: 2 unit cells
 xu0_1 d0 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xu0_2 d0 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu0_3 d0 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xs0 d0 e0 va vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ 1u per uA, equal drop per group
+xs0 d0 e0 va vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
 * auxen low: hold va at vss
 xpd va ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sinks switch leakage only

@@ -1,0 +1,68 @@
+"""gm/ID tables and Taylor coefficients of sg13_lv devices from DC sweeps."""
+
+from dataclasses import dataclass
+from math import factorial
+
+import numpy as np
+from scipy.signal import savgol_filter
+
+from kit import columns, run
+
+STEP = 2e-3
+
+
+@dataclass
+class Sweep:
+    vgs: np.ndarray
+    current: np.ndarray
+    coefficients: list  # g1 .. g5, with g_k = (1/k!) d^k I / dV^k
+
+    def at_current(self, current, order):
+        """g_order where the device carries this current."""
+        return float(np.interp(current, self.current, self.coefficients[order - 1]))
+
+    def vgs_at(self, current):
+        return float(np.interp(current, self.current, self.vgs))
+
+    def gm_over_id(self, current):
+        return self.at_current(current, 1) / current
+
+
+def sweep(corner, device, width, length, fingers, vds, vsb=0.0):
+    """Drain current against Vgs with the source at vsb above the body."""
+    polarity = -1 if "pmos" in device else 1
+    body = f"""
+vd d 0 {polarity * (vds + vsb)}
+vg g 0 0
+vs s 0 {polarity * vsb}
+xm d g s 0 {device} w={width} l={length} ng={fingers}
+.control
+dc vg {polarity * vsb} {polarity * (1.3 + vsb)} {polarity * STEP}
+wrdata sweep.txt {'-' if polarity > 0 else ''}i(vd)
+.endc
+"""
+    _, folder = run(body, corner)
+    gate, current = columns(folder / "sweep.txt")
+    vgs = polarity * (gate - polarity * vsb)
+    current = current[:, 0]
+
+    # Savitzky-Golay derivatives over 31 points (60 mV), smooth enough for g5
+    coefficients = [savgol_filter(current, 31, 7, deriv=order, delta=STEP) / factorial(order) for order in range(1, 6)]
+    keep = current > 1e-9
+    return Sweep(vgs[keep], current[keep], [c[keep] for c in coefficients])
+
+
+def gate_capacitance(corner, device, width, length, fingers, vds, vgs):
+    """Cgg at one bias from the gate current of a 1 GHz AC run."""
+    body = f"""
+vd d 0 {vds}
+vg g 0 {vgs} ac 1
+xm d g 0 0 {device} w={width} l={length} ng={fingers}
+.control
+ac lin 1 1e9 1e9
+let cgg = imag(i(vg))/(2*pi*1e9)
+print cgg
+.endc
+"""
+    log, _ = run(body, corner)
+    return abs(float(log.split("cgg = ")[1].split()[0]))
