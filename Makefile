@@ -5,16 +5,16 @@ CORNER ?= tt
 BENCHES := sparam noise stability tone power startup twotone
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending headroom setup
+.PHONY: sim test pytest signoff pending headroom sizing setup
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# every bench of the LNA at one corner, then the results table
+# every bench of the LNA at one corner, with the rows it meets or misses
 sim: setup
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -E '^[a-z0-9_]+ = ' || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -E '^row ' || exit 1; \
 	done
 
 test: setup pytest signoff pending
@@ -35,4 +35,9 @@ pending:
 
 # Vds - Vdsat of every device in the bias path at codes 0 and 7
 headroom:
-	signoff sim $(CONFIG) headroom --corner $(CORNER)
+	signoff sim $(CONFIG) headroom --corner $(CORNER) > /dev/null
+	@grep -E '^(code|headroom_)' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
+
+# gm/ID sweeps that give the core's sizes
+sizing:
+	cd sizing && $(PYTHON) size_venla.py

@@ -6,7 +6,7 @@
 * 1.6 um fingers so that CTm is one finger of the same device
 xmt x gm s vss sg13_lv_nmos w=80u l=0.13u ng=50
 
-* auxiliary transistor, 50 to 190 uA on the rising flank of its g3
+* auxiliary transistor, 50 to 190 uA, from the knee of its g3 onto its plateau
 * 2 um fingers, CTs below is eight of them: ratio K = 10
 xst x ga s vss sg13_lv_nmos w=160u l=0.13u ng=80
 

@@ -46,8 +46,8 @@ wrdata sweep.txt {'-' if polarity > 0 else ''}i(vd)
     vgs = polarity * (gate - polarity * vsb)
     current = current[:, 0]
 
-    # Savitzky-Golay derivatives over 31 points (60 mV), smooth enough for g5
-    coefficients = [savgol_filter(current, 31, 7, deriv=order, delta=STEP) / factorial(order) for order in range(1, 6)]
+    # Savitzky-Golay derivatives over 51 points (100 mV), smooth enough for g5
+    coefficients = [savgol_filter(current, 51, 7, deriv=order, delta=STEP) / factorial(order) for order in range(1, 6)]
     keep = current > 1e-9
     return Sweep(vgs[keep], current[keep], [c[keep] for c in coefficients])
 

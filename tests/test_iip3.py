@@ -35,7 +35,7 @@ def expected_slopes(a5):
     return (np.polyfit(T.PINS, im3, 1)[0], (im3[1] - im3[0]) / 3.0, (im3[2] - im3[1]) / 3.0)
 
 
-# -- absolute scale ---------------------------------------------------------
+# absolute scale
 
 def test_absolute_power_of_known_tones():
     # 0.1 V peak into 50 ohm is -10 dBm; 0.05 V is -16.02 dBm; IM3s planted at
@@ -65,7 +65,7 @@ def test_record_without_end_point_gives_same_spectrum():
     assert a.p_im3_lower_dbm == pytest.approx(b.p_im3_lower_dbm, abs=1e-9)
 
 
-# -- memoryless cubic ---------------------------------------------------------
+# memoryless cubic
 
 def test_cubic_known_iip3_and_slope_3():
     r = fit()
@@ -96,7 +96,7 @@ def test_iip3_between_levels_is_interpolated():
         iip3.fit_iip3(lv, at_dbm=-30.0)
 
 
-# -- bent transfer (fifth-order term) -------------------------------------------
+# bent transfer (fifth-order term)
 
 def test_bent_slopes_as_analytic():
     # a5 adding to a3: IM3 grows faster than 3 dB/dB
@@ -135,7 +135,7 @@ def test_im3_null_at_middle_fit_reads_3_segments_do_not():
     assert 0 < T.dbm_of(an) - (-35.0) < 1.0
 
 
-# -- tone order, unequal products -------------------------------------------------
+# tone order, unequal products
 
 def asymmetric_record(pin, im3_lo_amp, im3_hi_amp, t=None):
     t = T.time_grid() if t is None else t
@@ -174,7 +174,7 @@ def test_worse_im3_is_taken(lo_amp, hi_amp, side, swap):
     assert f.iip3_dbm == pytest.approx(-35 + 0.5 * (p_tone - T.dbm_of(3e-4)), abs=1e-9)
 
 
-# -- input level off by a factor of 2 ------------------------------------------
+# input level off by a factor of 2
 
 def test_input_amplitude_twice_the_label():
     # The record is driven with twice the amplitude that the label -35 dBm says.
@@ -193,7 +193,7 @@ def test_input_amplitude_twice_the_label():
     assert nominal.iip3_dbm - f.iip3_dbm == pytest.approx(DB2, abs=0.05)
 
 
-# -- garbled waveforms --------------------------------------------------------------
+# garbled waveforms
 
 def good_record():
     return T.poly_record(-35, A1, A3)
@@ -261,7 +261,7 @@ def test_fit_refuses_one_level_and_duplicates():
         iip3.fit_iip3([f, figures(-38), figures(-35)])
 
 
-# -- files ------------------------------------------------------------------------------
+# files
 
 def test_wrdata_round_trip_with_extra_columns(tmp_path):
     t, y = good_record()
@@ -321,7 +321,7 @@ def test_read_wrdata_refuses(tmp_path, content, why):
         iip3.read_wrdata(p)
 
 
-# -- floor ---------------------------------------------------------------------------------
+# floor
 
 def im3_at(pin=-35.0):
     return T.expected_level(pin, A1, A3)["p_im3"]
@@ -386,7 +386,7 @@ def test_weak_tone_refused():
         iip3.level_figures(s, -35.0)
 
 
-# -- command line ---------------------------------------------------------------------------
+# command line
 
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "venla.iip3", *map(str, args)],

@@ -34,7 +34,6 @@ class ExtractionError(Exception):
     """An input that cannot give a trustworthy figure."""
 
 
-# --------------------------------------------------------------------------
 # reading
 
 
@@ -85,7 +84,6 @@ def _is_number(word: str) -> bool:
     return True
 
 
-# --------------------------------------------------------------------------
 # spectrum
 
 
@@ -214,7 +212,6 @@ def tone_spectrum(t, v, f1: float, f2: float, r_load: float = 50.0) -> ToneSpect
     )
 
 
-# --------------------------------------------------------------------------
 # per-level figures and fit
 
 
@@ -313,7 +310,6 @@ def fit_iip3(levels: Sequence[LevelFigures], at_dbm: float = -35.0) -> Iip3Fit:
     )
 
 
-# --------------------------------------------------------------------------
 # command line
 
 

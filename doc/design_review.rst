@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "not yet" means it waits for a part on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - Control transistors in the sources left ST with negative Vds, in triode, shunting MT's signal.
+     - high
+     - Diode-connected replicas at vss feeding the gates through 30 kOhm, vcas holding x about 0.42 V over s.
+     - ``make headroom`` at any corner, codes 0 and 7; sparam.s21_db; twotone.mgtr_gain_db
+     - built
+   * - 2
+     - A source resistor for ST's bias, poorly bypassed at 80 MHz, rotated ST's g3 away from cancellation.
+     - high
+     - No DC current in either gate, no bias impedance at s.
+     - twotone at tt; the eight-code make target
+     - twotone built, eight-code target not yet
+   * - 3
+     - The self-biased source node followed ST's rectified current and bent the IM3 slope.
+     - high
+     - Stiff gate bias at va, held by Cva; slope over -38, -35 and -32 dBm.
+     - twotone.im3_slope at tt
+     - built
+   * - 4
+     - Full cancellation pushed the slope out of 3 +- 0.3, and a third-order model reported unbounded IIP3.
+     - high
+     - Model with g4 and g5; trim picks only codes whose predicted slopes pass.
+     - twotone iip3 and slopes; a model test with a known fifth-order term
+     - twotone built, model not yet
+   * - 5
+     - A floor 90 dB under the tones with a 15 dB margin refused any well-trimmed part and let slope 3.00 read 3.32.
+     - high
+     - Floor at least 115 dB under the tones, 25 dB margin at each level, step measured first.
+     - pytest cases (in-phase floor 15 dB under IM3, IM3 14 dB over a floor, both refused); twotone prints the floor (125.8 dB at tt); half-step make target
+     - built except the half-step target
+   * - 6
+     - The cascode node's own IM3 was missing from the model.
+     - high
+     - Mcas's g1 to g3 and the admittance of x enter the model.
+     - twotone.model_error_db
+     - not yet
+   * - 7
+     - NF budgeted from the low-frequency formula, MT share 1.8 to 2.2 dB, 3.7 dB at ss_hot.
+     - medium
+     - NF from fT,eff of the whole gate node, sizes from the gm/ID scripts.
+     - noise bench at every corner and code (2.37 dB worst, ss_hot); per-device contributions printed once
+     - noise built, contributions not yet
+   * - 8
+     - No pad in the benches hid about 0.2 pF on each RF pin.
+     - medium
+     - sg13g2_IOPadAnalog on rfin and rfout, fed from vddio, in every bench.
+     - sparam, noise, stability at every corner and code
+     - built
+   * - 9
+     - An ideal iref drove the pin far above vdd during start-up, and a 2 % current window hid a 36 % error in ST.
+     - medium
+     - iref from a PMOS mirror on vdd, ramped before and after vdd; reference op seeded with .nodeset; largest deviation of five nodes.
+     - startup at every corner, -20 and 85 C, both orders
+     - built
+   * - 10
+     - The model's DC sweep on a second copy of the core drew its own mismatch.
+     - medium
+     - Sweep on the LNA's own instance in the same session.
+     - trim_mc printing ST's current from both
+     - not yet
+   * - 11
+     - Lg of 8 nH at Q = 10 costs 0.95 dB, not 0.8 dB.
+     - low
+     - Budget line 0.9 dB.
+     - noise bench
+     - built
+   * - 12
+     - A triode control device with its gate at vdd has almost no overdrive at 1.08 V and -20 C.
+     - high
+     - Control transistors fed by currents, so ST's bias is a current density.
+     - trim_mc; the model bench's code at every corner; the range crossings
+     - not yet
+   * - 13
+     - At the g3 peak the codes move ST's g3 by 3 %, far less than the corner spread.
+     - high
+     - ST moved to the flank of its g3, DAC span from the corner spread.
+     - ``make sizing`` prints g3 and g5 of ST at every corner
+     - open: in this kit's model ST's g3 has a plateau above about 0.5 uA/um, the codes span its knee, and the codes move IIP3 by only 0.5 dB at tt (see failures)
+   * - 14
+     - CTm in an undrawn block could not match MT (sigma of MT's current about 4.9 %).
+     - high
+     - CTm and its cascode replica moved into venla_core beside MT.
+     - DRC and LVS of the drawn core; trim_mc
+     - CTm is in the core; layout not yet
+   * - 15
+     - No single x gives the vcas generator 0.15 V of headroom at 1.08 V, keeps MT's margin hot and keeps the CTm cascode saturated at ff_hot.
+     - medium
+     - Mcas at gm/ID near 14, x made to follow MT's Vdsat plus 4kT/q + 50 mV.
+     - ``make headroom`` at ss_cold, ss_hot and ff_hot
+     - open: at 1.08 V vcas sits 0.11 V under vdd and MT keeps 111 mV of the 137 mV it needs at ss_cold (see failures)
+   * - 16
+     - NF read low when hot, because the source resistor ran at the corner temperature: 4.0 dB printed at 85 C was 4.57 dB for a 290 K source.
+     - medium
+     - Noiseless source and load, the source's 4kT0R at 290 K in the formula.
+     - noise bench at every corner
+     - built
+   * - 17
+     - A straight-line fit over three equal steps ignores the middle level, so an IM3 null at -35 dBm passed as slope 3.
+     - high
+     - Both segment slopes printed as im3_slope beside the fit and held to 2.7 to 3.3; the trim must apply the same rule.
+     - pytest case with a fifth-order null (fit 3.00, segments -0.18 and 6.18); twotone
+     - built in the bench, trim not yet
+   * - 18
+     - Fast transistors never met typical or large capacitors, hiding the peak gain.
+     - medium
+     - Crossings ff with typical and worst-case passives at -20 C, ss with typical and best-case passives at 85 C.
+     - signoff/venla_crossings.toml: sparam, noise, stability (S21 15.0 dB highest, at ff_cold with typical passives)
+     - built
