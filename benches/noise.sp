@@ -24,7 +24,7 @@ while index < 8
   let nf = 10*log10(1 + inoise_spectrum^2/(4*boltzmann*290*50))
   let nf_max_db = vecmax(nf)
   print nf_max_db
-  setplot const
+  destroy all
   let index = index + 1
 end
 .endc

@@ -18,7 +18,8 @@ BEAT = 1 / (F2 - F1)
 CODE = 4
 
 # Two beat periods after 30 ns of settling, on a 1 ps grid. The step and
-# tolerances put the numerical floor about 150 dB under the tones at tt.
+# tolerances put the numerical floor 126 dB under the tones at tt, where
+# one time step of the whole LNA takes about 2.5 ms.
 SETTLE = 30e-9
 RECORD = 2 * BEAT
 STEP = 1e-12

@@ -32,3 +32,8 @@ DAC span from a g3 ratio
 ------------------------
 
 ``make sizing`` looked for the ST current at which g3_ST over abs(g3_MT) equals its value at the tt optimum (4.8), at every corner. The ratio is out of reach at ss_cold, ss_hot and ff_hot, because the optimum sits far above plain g3 balance (g_OB and the cascode node add their own third order). The DAC span therefore comes from the tt two-tone optimum only, and its corner spread waits for the Volterra model.
+
+Noise bench read one code
+-------------------------
+
+The first noise bench selected the plot noise1 after each analysis, which stays the code 0 spectrum, so it printed code 0's NF eight times. It now destroys the noise plots after each code. Code 0 has the highest NF, so the worst figures did not change.
