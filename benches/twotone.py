@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from venla.iip3 import ExtractionError, fit_iip3, level_figures, read_wrdata, tone_spectrum  # noqa: E402
+from venla.iip3 import ExtractionError, fit_files  # noqa: E402
 
 F1, F2 = 2.40e9, 2.48e9
 BEAT = 1 / (F2 - F1)
@@ -102,12 +102,8 @@ def main():
         return 1
 
     try:
-        levels = {True: [], False: []}
-        for pin, auxen, name, _, _ in jobs:
-            t, v = read_wrdata(folder / f"{name}.txt")
-            levels[bool(auxen)].append(level_figures(tone_spectrum(t, v, F1, F2), pin))
-        on = fit_iip3(levels[True], at_dbm=-35)
-        off = fit_iip3(levels[False], at_dbm=-35)
+        on, off = (fit_files([(pin, folder / f"{name}.txt") for pin, auxen, name, _, _ in jobs if auxen == state], F1, F2)
+                   for state in (1, 0))
     except ExtractionError as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1

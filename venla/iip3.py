@@ -310,6 +310,16 @@ def fit_iip3(levels: Sequence[LevelFigures], at_dbm: float = -35.0) -> Iip3Fit:
     )
 
 
+def fit_files(records, f1: float, f2: float, at_dbm: float = -35.0, margin_db: float = 25.0,
+              r_load: float = 50.0) -> Iip3Fit:
+    """fit_iip3 over wrdata files, given as (input level in dBm, path) pairs."""
+    levels = []
+    for pin, path in records:
+        t, v = read_wrdata(path)
+        levels.append(level_figures(tone_spectrum(t, v, f1, f2, r_load), pin, margin_db))
+    return fit_iip3(levels, at_dbm)
+
+
 # command line
 
 
@@ -324,15 +334,13 @@ def main(argv=None) -> int:
     ap.add_argument("--rload", type=float, default=50.0)
     args = ap.parse_args(argv)
     try:
-        levels = []
+        records = []
         for pin_text, path in args.pin:
             try:
-                pin = float(pin_text)
+                records.append((float(pin_text), path))
             except ValueError:
                 raise ExtractionError(f"input level {pin_text!r} is not a number") from None
-            t, v = read_wrdata(path)
-            levels.append(level_figures(tone_spectrum(t, v, args.f1, args.f2, args.rload), pin, args.margin))
-        fit = fit_iip3(levels, args.at)
+        fit = fit_files(records, args.f1, args.f2, args.at, args.margin, args.rload)
     except ExtractionError as exc:
         print(f"iip3: error: {exc}", file=sys.stderr)
         return 1
