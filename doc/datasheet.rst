@@ -53,7 +53,7 @@ Rollett K, 0.1 to 10 GHz                 1               4.06 least
 abs(Delta), 0.1 to 10 GHz                1               0.993 largest
 =======================================  ==============  ===================
 
-The two-tone bench drives 2.40 and 2.48 GHz at -38, -35 and -32 dBm a tone with code 4, and with auxen low at -35 and -32 dBm. It records two 12.5 ns beat periods after 30 ns on a 1 ps grid with trapezoidal integration, and its numerical floor lay 125.8 dB under the tones at tt. One time step of the whole LNA took 2.5 ms, and each transient about 2.5 minutes. The IM3 slope is printed three times, for the fit over the three levels and for each pair of neighbouring levels, and all three are held to 2.7 to 3.3, so an IM3 null at the middle level can't pass.
+The two-tone bench drives 2.40 and 2.48 GHz at -38, -35 and -32 dBm a tone with code 4, and with auxen low at -35 and -32 dBm. It records two 12.5 ns beat periods after 30 ns on a 1 ps grid with trapezoidal integration, and its numerical floor lay 125.8 dB under the tones at tt. One time step of the whole LNA took 2.5 ms and each transient about 2.5 minutes when the bench ran alone (``signoff sim signoff/venla.toml twotone --corner tt``). Inside the whole CI run, beside the other benches, a step took about 4.9 ms and the bench about 4.7 minutes. The IM3 slope is printed three times, for the fit over the three levels and for each pair of neighbouring levels, and all three are held to 2.7 to 3.3, so an IM3 null at the middle level can't pass.
 
 The noise figure keeps the IEEE definition at every corner. The source and load resistors are noiseless, and the source's 4kT0R at 290 K enters the formula, so a hot corner does not flatter the result.
 
