@@ -36,7 +36,7 @@ pending:
 # Vds - Vdsat of every device in the bias path at codes 0 and 7
 headroom:
 	signoff sim $(CONFIG) headroom --corner $(CORNER) > /dev/null
-	@grep -E '^(code|headroom_)' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
+	@grep -E '^(code|headroom_mv) ' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
 
 # gm/ID sweeps that give the core's sizes
 sizing:

@@ -51,18 +51,3 @@ wrdata sweep.txt {'-' if polarity > 0 else ''}i(vd)
     keep = current > 1e-9
     return Sweep(vgs[keep], current[keep], [c[keep] for c in coefficients])
 
-
-def gate_capacitance(corner, device, width, length, fingers, vds, vgs):
-    """Cgg at one bias from the gate current of a 1 GHz AC run."""
-    body = f"""
-vd d 0 {vds}
-vg g 0 {vgs} ac 1
-xm d g 0 0 {device} w={width} l={length} ng={fingers}
-.control
-ac lin 1 1e9 1e9
-let cgg = imag(i(vg))/(2*pi*1e9)
-print cgg
-.endc
-"""
-    log, _ = run(body, corner)
-    return abs(float(log.split("cgg = ")[1].split()[0]))
