@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from venla.iip3 import ExtractionError, fit_files  # noqa: E402
+from venla.spice import SimulationError, check, lna_deck, start  # noqa: E402
 
 F1, F2 = 2.40e9, 2.48e9
 BEAT = 1 / (F2 - F1)
@@ -27,38 +27,9 @@ OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18"
 
 RUNS = [(-38, 1), (-35, 1), (-32, 1), (-35, 0), (-32, 0)]
 
-# ngspice messages that void a run
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
-
-
-def top_netlist():
-    """ip/venla.sp without its includes of the signed-off cells, which come from signoff."""
-    text = (ROOT / "ip" / "venla.sp").read_text()
-    cells = re.findall(r"(?im)^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    lines = []
-    for line in text.splitlines():
-        include = re.match(r"(?i)\.include\s+(\S+)", line)
-        if include and Path(include[1]).stem in cells:
-            continue
-        if include:
-            line = f".include {ROOT / 'ip' / include[1]}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck(pin, auxen, output):
     vemf = (8 * 50 * 1e-3 * 10 ** (pin / 10)) ** 0.5
-    return f"""* VENLA two-tone, {pin} dBm a tone, auxen {auxen}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-{top_netlist()}
-.param code={CODE} auxen={auxen}
-.include {ROOT / 'benches' / 'fixture.inc'}
-
-vsupply vdd 0 {{vdd}}
-ibench pref 0 100u
-
-* two tones of {pin} dBm available power each from 50 ohm
+    return lna_deck(f"VENLA two-tone, {pin} dBm a tone, auxen {auxen}", CODE, auxen, f"""* two tones of {pin} dBm available power each from 50 ohm
 vtone1 src1 0 dc 0 sin(0 {vemf:.9e} {F1:.6e} 0 0 0)
 vtone2 src src1 dc 0 sin(0 {vemf:.9e} {F2:.6e} 0 0 0)
 rsource src rfin 50
@@ -72,8 +43,7 @@ rusage trantime tranpoints
 linearize v(rfout)
 wrdata {output} v(rfout)
 .endc
-.end
-"""
+""")
 
 
 def main():
@@ -81,24 +51,18 @@ def main():
     jobs = []
     for pin, auxen in RUNS:
         name = f"twotone_{'on' if auxen else 'off'}_{-pin}"
-        (folder / f"{name}.sp").write_text(deck(pin, auxen, folder / f"{name}.txt"))
-        log = open(folder / f"{name}.log", "w")
-        start = time.monotonic()
-        jobs.append((pin, auxen, name, start, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        jobs.append((pin, auxen, name, time.monotonic(), start(folder, name, deck(pin, auxen, folder / f"{name}.txt"))))
 
-    failed = []
-    for pin, auxen, name, start, process in jobs:
-        process.wait()
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        seconds = re.search(r"(?im)^transient analysis time\s*=\s*(\S+)", text)
-        points = re.search(r"(?im)^transient timepoints\s*=\s*(\S+)", text)
-        if seconds and points:
-            step = float(seconds[1]) / float(points[1])
-            print(f"{name}: {time.monotonic() - start:.0f} s, {step * 1e3:.2f} ms a time step", file=sys.stderr)
-        if process.returncode or FAILURE.search(text) or not (folder / f"{name}.txt").exists():
-            failed.append(name)
-    if failed:
-        print(f"twotone: ngspice failed in {', '.join(failed)}; see {folder}", file=sys.stderr)
+    try:
+        for pin, auxen, name, began, process in jobs:
+            text = check(folder, name, process, [f"{name}.txt"])
+            seconds = re.search(r"(?im)^transient analysis time\s*=\s*(\S+)", text)
+            points = re.search(r"(?im)^transient timepoints\s*=\s*(\S+)", text)
+            if seconds and points:
+                step = float(seconds[1]) / float(points[1])
+                print(f"{name}: {time.monotonic() - began:.0f} s, {step * 1e3:.2f} ms a time step", file=sys.stderr)
+    except SimulationError as error:
+        print(f"twotone: {error}", file=sys.stderr)
         return 1
 
     try:
