@@ -140,15 +140,34 @@ def test_cli(amplifier):
     r = run_cli(amplifier, "--s21-at", "2.44e9", "--band", "2.40e9", "2.48e9", "--stability")
     assert r.returncode == 0, r.stderr
     out = dict(line.split(" = ") for line in r.stdout.splitlines())
-    assert list(out) == ["s21_db", "s11_max_db", "k_min", "delta_max"]
+    assert list(out) == ["s21_db", "s11_max_db", "k_min", "k_min_ghz", "delta_max", "delta_max_ghz"]
     assert float(out["s21_db"]) == pytest.approx(14.0, abs=1e-3)
     assert float(out["s11_max_db"]) == pytest.approx(-18.8, abs=1e-3)
     k, delta = sparam.rollett(sparam.read(amplifier))
     assert k.min() > 1.0
     assert float(out["k_min"]) == pytest.approx(k.min(), abs=1e-4)
     assert float(out["delta_max"]) == pytest.approx(delta.max(), abs=1e-4)
+    assert float(out["k_min_ghz"]) == pytest.approx(F[np.argmin(k)] / 1e9, abs=1e-4)
+    assert float(out["delta_max_ghz"]) == pytest.approx(F[np.argmax(delta)] / 1e9, abs=1e-4)
     r = run_cli(amplifier, "--s21-at", "2.44e9", "--band", "2.40e9", "2.48e9")
     assert r.returncode == 0 and "k_min" not in r.stdout
+
+
+@pytest.mark.parametrize("worst", [2, 18])
+def test_cli_names_the_worst_frequencies(tmp_path, worst):
+    # S12 peaks at one point, which sets the least K there; S11 and S22 peak at
+    # the mirrored point, which sets the largest |delta|. Both orders are tried.
+    s12 = np.full(F.size, 0.01 + 0j)
+    s12[worst] = 0.05
+    s11 = np.full(F.size, 0.1 + 0j)
+    s22 = np.full(F.size, 0.1 + 0j)
+    s11[20 - worst] = s22[20 - worst] = 0.6
+    path = write_s2p(tmp_path / "worst.s2p", F, s11, from_db(14.0, 180.0), s12, s22)
+    r = run_cli(path, "--stability")
+    assert r.returncode == 0, r.stderr
+    out = {name: float(value) for name, value in (line.split(" = ") for line in r.stdout.splitlines())}
+    assert out["k_min_ghz"] == pytest.approx(F[worst] / 1e9, abs=1e-6)
+    assert out["delta_max_ghz"] == pytest.approx(F[20 - worst] / 1e9, abs=1e-6)
 
 
 @pytest.mark.parametrize("args", [

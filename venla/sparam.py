@@ -91,7 +91,7 @@ def main(argv=None) -> int:
     ap.add_argument("files", nargs="+", metavar="FILE")
     ap.add_argument("--s21-at", type=float, metavar="HZ", help="frequency for s21_db")
     ap.add_argument("--band", type=float, nargs=2, metavar=("LO", "HI"), help="band for s11_max_db")
-    ap.add_argument("--stability", action="store_true", help="print k_min and delta_max over all points")
+    ap.add_argument("--stability", action="store_true", help="print k_min and delta_max over all points, with the frequency of each")
     args = ap.parse_args(argv)
     if args.s21_at is None and args.band is None and not args.stability:
         ap.error("nothing to do: give --s21-at, --band or --stability")
@@ -114,8 +114,11 @@ def _figures(net, args):
         lines.append(f"s11_max_db = {s11_max_db(net, *args.band):.3f}")
     if args.stability:
         k, delta = rollett(net)
-        lines.append(f"k_min = {float(np.min(k)):.4f}")
-        lines.append(f"delta_max = {float(np.max(delta)):.4f}")
+        worst_k, worst_delta = int(np.argmin(k)), int(np.argmax(delta))
+        lines.append(f"k_min = {float(k[worst_k]):.4f}")
+        lines.append(f"k_min_ghz = {net.f[worst_k] / 1e9:.4f}")
+        lines.append(f"delta_max = {float(delta[worst_delta]):.4f}")
+        lines.append(f"delta_max_ghz = {net.f[worst_delta] / 1e9:.4f}")
     return lines
 
 
