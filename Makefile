@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := sparam noise stability tone power startup twotone
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending headroom sizing setup
+.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -41,3 +41,7 @@ headroom:
 # gm/ID sweeps that give the core's sizes
 sizing:
 	cd sizing && $(PYTHON) size_venla.py
+
+# two-tone IIP3 of all eight codes beside the model and the trim's pick, outside CI
+eight-codes: setup
+	signoff sim $(CONFIG) eight_codes --corner $(CORNER)
