@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""VENLA model bench: characterisation, the Volterra model at every code, and the trim.
+
+In $SIGNOFF_DIR it runs one characterisation deck of the whole LNA at the
+corner (venla.characterise), predicts every code's IM3 and IIP3 with the
+Volterra model (venla.model), and lets the trim procedure (venla.trim) pick
+the code from the va reading. It prints iip3_dbm once, at the picked code
+(the row iip3_model), and code; every code's prediction and every term go
+under other names. It exits non-zero when a simulation fails, and prints no
+iip3_dbm, with the reason, when no code qualifies.
+"""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from venla import characterise, model, trim  # noqa: E402
+from venla.spice import SimulationError  # noqa: E402
+
+
+def main() -> int:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    began = time.monotonic()
+    try:
+        path = characterise.run(folder)
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    seconds = time.monotonic() - began
+    try:
+        c = model.load(path)
+        reading = trim.read_reading(c.reading)
+        predictions = trim.predictions(c, reading)
+    except (model.ModelError, trim.TrimError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    try:
+        code, lines = trim.pick(predictions)
+    except trim.NoCodeQualifies as error:
+        code, lines = None, error.lines
+
+    for p in predictions:
+        k = p.code
+        print(f"iip3_code{k}_dbm = {p.iip3_dbm:.3f}")
+        print(f"im3_slope_code{k} = {p.im3_slope:.3f}")
+        print(f"im3_slope_lower_code{k} = {p.im3_slope_lower:.3f}")
+        print(f"im3_slope_upper_code{k} = {p.im3_slope_upper:.3f}")
+        for level in model.LEVELS_DBM:
+            print(f"im3_code{k}_at{-level:g}_dbm = {p.im3_dbm[level]:.2f}")
+        print(f"iip3_third_code{k}_dbm = {p.iip3_third_dbm:.3f}")
+        print(f"gain_code{k}_db = {p.gain_db:.3f}")
+        # a term that is exactly nil (a device off) has no IIP3 to print
+        for name, term in p.terms.items():
+            if math.isfinite(term.iip3_dbm):
+                print(f"term_{name}_code{k}_iip3_dbm = {term.iip3_dbm:.2f}")
+                print(f"term_{name}_code{k}_phase_deg = {term.phase_deg:.1f}")
+        for name, value in p.groups.items():
+            if math.isfinite(value):
+                print(f"group_{name}_code{k}_iip3_dbm = {value:.2f}")
+        print(f"va_code{k}_v = {reading[k]:.6f}")
+        print(f"vgs_aux_code{k}_mv = {c.vgs_aux(k) * 1e3:.3f}")
+        print(f"st_current_sweep_code{k}_ua = {c.st_current_sweep(k) * 1e6:.4f}")
+        print(f"st_current_op_code{k}_ua = {c.st_current_op(k) * 1e6:.4f}")
+        print(f"fit_window_move_code{k}_pct = {max(c.window_change(d, k) for d in model.DEVICES) * 100:.2f}")
+    for line in lines:
+        print(f"# {line}")
+    print(f"characterise_s = {seconds:.1f}")
+    if code is None:
+        print("model: no code qualifies, so no iip3_dbm", file=sys.stderr)
+        return 0
+    picked = next(p for p in predictions if p.code == code)
+    print(f"iip3_dbm = {picked.iip3_dbm:.3f}")
+    print(f"code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,430 @@
+"""Characterisation of VENLA for its Volterra model: one ngspice session.
+
+One deck of the whole LNA (venla.spice.lna_deck: $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST, the bench fixture with its pads) runs at the corner that
+the environment gives, and in that one session:
+
+1. at every operating point (each trim code, or each forced va), the
+   operating point with no node held, the device probe of ST's drain current,
+   and AC runs of the whole LNA, the 50 ohm source and the load in place:
+   first the source driven, then a test current into each node where a
+   nonlinear device acts (gm, ga, s, x, dr, vcas). Each run reads those nodes
+   and the output on the 80 MHz grid, from DC up, that holds every mixing
+   product of the tones up to fifth order;
+2. DC sweeps of the LNA's own devices, with nodes held by sources that sit
+   behind 1e12 ohm and are switched to 1 milliohm by alter (finding 10 of the
+   design review: a mismatch sample is swept on the instance it trims):
+
+   - MT: gm, x and s held and swept, ga and vcas held at 0 V, so ST and Mcas
+     are off and the x source carries MT's drain current alone;
+   - ST: ga, x and s held and swept, gm and vcas at 0 V; ga spans every
+     operating point's va, so each code's coefficients come from this one
+     sweep, taken at that code's own operating point;
+   - Mcas: vcas, dr and x held and swept, gm and ga at 0 V, so the x source
+     carries Mcas's drain current alone.
+
+   At each point of a sweep the swept device also reports its capacitances
+   (intrinsic, overlap and junction), from which venla.model integrates its
+   terminal charges.
+
+The fit's coordinates are the measured node voltages (venla.model fits them),
+so a hold's small series drop does not enter.
+
+The JSON written holds everything venla.model needs; the text file
+va_reading.txt holds one ``code va`` line for each code, the DC reading of
+the auxiliary bias that the trim procedure starts from.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from venla import spice
+from venla.spice import SimulationError, lna_deck
+
+F1, F2 = 2.40e9, 2.48e9
+FD = F2 - F1
+MAX_ORDER = 5
+
+# Inner nodes of the LNA, as a top-level element names them. An extracted core
+# may rename them; these are the only places that know the schematic's names.
+NODES = {
+    "gm": "xdut.gm",
+    "ga": "xdut.ga",
+    "s": "xdut.s",
+    "x": "xdut.xcore.x",
+    "dr": "xdut.dr",
+    "vcas": "xdut.vcas",
+    "va": "xdut.va",
+}
+# ST's drain current at the operating point, as the device reports it. An
+# extracted core renames devices: set this path to the extracted ST.
+ST_CURRENT_PROBE = "@n.xdut.xcore.xst.nsg13_lv_nmos[ids]"
+# The devices whose capacitances the sweeps read (the kit's PSP instance inside
+# each sg13_lv_nmos); an extracted core renames these as well.
+DEVICES = {
+    "mt": "@n.xdut.xcore.xmt.nsg13_lv_nmos",
+    "st": "@n.xdut.xcore.xst.nsg13_lv_nmos",
+    "cas": "@n.xdut.xcore.xmc.nsg13_lv_nmos",
+}
+# PSP's capacitances: intrinsic cXY (-dQX/dVY, cXX = dQX/dVX), overlap, junction
+CAPACITANCES = ("cgg", "cgd", "cgb", "cdd", "cdg", "cdb", "csg", "csd", "csb", "cgsol", "cgdol", "cjs", "cjd")
+# nodes that take a test current in the AC runs
+INJECTED = ("gm", "ga", "s", "x", "dr", "vcas")
+EXCITATIONS = ("src",) + tuple(f"inj_{name}" for name in INJECTED)
+
+READING = "va_reading.txt"
+
+# Sweep grids, half-width and step in volts, about the operating point.
+# MT and ST: the gate covers 1.7 times the two-tone peak of vgs at -32 dBm
+# (about 35 mV), x and s twice their peaks (about 40 and 12 mV).
+GATE_HALF, GATE_STEP = 0.060, 0.010
+X_HALF, X_STEP = 0.050, 0.025
+S_HALF, S_STEP = 0.020, 0.010
+# Mcas: dr swings about 0.42 V peak at -32 dBm, vcas - x like x itself; its
+# vgs sits in moderate inversion, where a wider window bends the fit.
+VCAS_HALF, VCAS_STEP = 0.040, 0.008
+DR_HALF, DR_STEP = 0.300, 0.060
+XC_HALF, XC_STEP = 0.020, 0.010
+
+OPTIONS = "reltol=1e-7 abstol=1e-12 vntol=1e-10"
+FAILED_OP = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
+
+
+def grid_indices(max_order: int = MAX_ORDER) -> list[int]:
+    """Indices k of the 80 MHz grid (f = k |f2 - f1|) that hold every mixing
+    product m f1 + n f2 with |m| + |n| <= max_order; 0 stands for DC."""
+    n1, n2 = round(F1 / FD), round(F2 / FD)
+    ks = {abs(m * n1 + n * n2) for m in range(-max_order, max_order + 1)
+          for n in range(-max_order, max_order + 1) if abs(m) + abs(n) <= max_order}
+    return sorted(ks)
+
+
+def _holds() -> str:
+    lines = []
+    for name, node in NODES.items():
+        lines.append(f"vhold_{name} hold_{name} 0 dc 0")
+        lines.append(f"rhold_{name} hold_{name} {node} 1e12")
+    return "\n".join(lines)
+
+
+def _hold(name: str, value: str) -> str:
+    """Control lines that hold a node at value (a number or a vector expression)."""
+    return f"alter vhold_{name} dc = {value}\nalter rhold_{name} = 1e-3"
+
+
+def _range(var: str, centre: str, half: float, step: float) -> str:
+    """Control lines that set $var_lo, $var_hi from a centre vector."""
+    return (f"let {var}_lo = {centre} - {half}\nlet {var}_hi = {centre} + {half + step / 2}\n"
+            f"set {var}_lo = \"$&{var}_lo\"\nset {var}_hi = \"$&{var}_hi\"")
+
+
+def deck(case: dict, folder: Path) -> str:
+    """The characterisation deck for one case (see run)."""
+    nodes = " ".join(f"v({node})" for node in NODES.values())
+    output = "i(vhold_x)" if case["x_held"] else "v(rfout)"
+    ks = grid_indices()
+    kmax = ks[-1]
+    probe = ST_CURRENT_PROBE
+
+    points = []
+    for point in case["points"]:
+        key = point["key"]
+        lines = [f"* point {key}: {point['label']}",
+                 f"alterparam code = {point['code']}", "reset"]
+        if point.get("va") is not None:
+            lines.append(_hold("va", f"{point['va']!r}"))
+        lines.append("op")
+        if case["vcas_offset"]:
+            lines += [f"let held = v({NODES['vcas']}) + {case['vcas_offset']!r}", _hold("vcas", "held"), "op"]
+        if case["x_held"]:
+            lines += [f"let held = v({NODES['x']})", _hold("x", "held"), "op"]
+        lines += [
+            f"wrdata {folder}/op_{key}.txt {nodes} {probe}",
+            f"let g = v({NODES['ga']})",
+            "if g < $ga_min\n  set ga_min = \"$&g\"\nend",
+            "if g > $ga_max\n  set ga_max = \"$&g\"\nend",
+        ]
+        sources = ["vsrc"] + [f"iinj_{name}" for name in INJECTED]
+        for excitation, on in zip(EXCITATIONS, sources):
+            lines += [f"alter @{source}[acmag] = {1 if source == on else 0}" for source in sources]
+            lines += [
+                f"ac lin {kmax + 1} 0 {kmax * FD}",
+                f"wrdata {folder}/ac_{key}_{excitation}.txt {nodes} {output}",
+                "destroy all",
+            ]
+        points.append("\n".join(lines))
+
+    def sweep_columns(branch):
+        return f"{nodes} i(vhold_x) " + " ".join(f"{DEVICES[branch]}[{c}]" for c in CAPACITANCES)
+
+    n = NODES
+    injections = "\n".join(f"iinj_{name} 0 {NODES[name]} dc 0 ac 0" for name in INJECTED)
+    return f"""* test source and load of the two-tone bench
+vsrc src 0 dc 0 ac 1
+rsource src rfin 50
+rload rfout 0 50
+
+* AC test currents into the nodes where the nonlinear devices act
+{injections}
+
+* holding sources, off behind 1e12 ohm until alter switches them to 1 milliohm
+{_holds()}
+
+.options {OPTIONS}
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt = 12
+set ga_min = 1e3
+set ga_max = -1e3
+
+{chr(10).join(points)}
+
+* DC sweeps on this instance, about the last operating point
+op
+{_range('gm', f"v({n['gm']})", GATE_HALF, GATE_STEP)}
+{_range('x', f"v({n['x']})", X_HALF, X_STEP)}
+{_range('s', f"v({n['s']})", S_HALF, S_STEP)}
+{_range('vc', f"v({n['vcas']})", VCAS_HALF, VCAS_STEP)}
+{_range('dr', f"v({n['dr']})", DR_HALF, DR_STEP)}
+{_range('xc', f"v({n['x']})", XC_HALF, XC_STEP)}
+let ga_lo = $ga_min - {GATE_HALF}
+let ga_hi = $ga_max + {GATE_HALF + GATE_STEP / 2}
+set ga_lo = "$&ga_lo"
+set ga_hi = "$&ga_hi"
+let s_vals = vector({round(2 * S_HALF / S_STEP) + 1}) * {S_STEP} + $s_lo
+let xc_vals = vector({round(2 * XC_HALF / XC_STEP) + 1}) * {XC_STEP} + $xc_lo
+set s_list = ( $&s_vals )
+set xc_list = ( $&xc_vals )
+set appendwrite
+
+* MT alone: ST and Mcas off
+save {sweep_columns('mt')}
+{_hold('ga', '0')}
+{_hold('vcas', '0')}
+{_hold('gm', '$gm_lo')}
+{_hold('x', '$x_lo')}
+{_hold('s', '$s_lo')}
+foreach sv $s_list
+  alter vhold_s dc = $sv
+  dc vhold_gm $gm_lo $gm_hi {GATE_STEP} vhold_x $x_lo $x_hi {X_STEP}
+  wrdata {folder}/sweep_mt.txt {sweep_columns('mt')}
+  destroy all
+end
+
+* ST alone: MT and Mcas off
+save {sweep_columns('st')}
+{_hold('gm', '0')}
+foreach sv $s_list
+  alter vhold_s dc = $sv
+  dc vhold_ga $ga_lo $ga_hi {GATE_STEP} vhold_x $x_lo $x_hi {X_STEP}
+  wrdata {folder}/sweep_st.txt {sweep_columns('st')}
+  destroy all
+end
+
+* Mcas alone: MT and ST off, s free
+save {sweep_columns('cas')}
+{_hold('ga', '0')}
+alter rhold_s = 1e12
+{_hold('vcas', '$vc_lo')}
+{_hold('dr', '$dr_lo')}
+foreach xv $xc_list
+  alter vhold_x dc = $xv
+  dc vhold_vcas $vc_lo $vc_hi {VCAS_STEP} vhold_dr $dr_lo $dr_hi {DR_STEP}
+  wrdata {folder}/sweep_cas.txt {sweep_columns('cas')}
+  destroy all
+end
+echo "characterisation done"
+.endc
+"""
+
+
+# reading ngspice's files
+
+
+def _table(path: Path) -> tuple[list[str], list[list[float]]]:
+    """A wrdata file: (column names, rows of numbers). Repeated headers of
+    appended runs are skipped."""
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    names, rows = None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            names = words
+    if names is None or not rows:
+        raise SimulationError(f"{path.name} holds no data")
+    if any(len(r) != len(names) for r in rows):
+        raise SimulationError(f"{path.name}: rows and header differ in length")
+    if not all(math.isfinite(x) for r in rows for x in r):
+        raise SimulationError(f"{path.name} holds NaN or inf")
+    return names, rows
+
+
+def _op(path: Path) -> dict:
+    names, rows = _table(path)
+    values = dict(zip(names[1:], rows[0][1:]))
+    op = {name: values[f"v({node})"] for name, node in NODES.items()}
+    op["st_current"] = values[ST_CURRENT_PROBE]
+    return op
+
+
+def _transfers(folder: Path, key: int, excitation: str, outputs: list[str]) -> dict:
+    """{signal: [[re, im] at each grid index]} for one excitation."""
+    ks = grid_indices()
+    names, rows = _table(folder / f"ac_{key}_{excitation}.txt")
+    by_k = {round(r[0] / FD): r for r in rows}
+    result = {}
+    for signal in outputs:
+        column = names.index(signal)  # real part; the imaginary part follows
+        values = []
+        for k in ks:
+            row = by_k.get(k)
+            if row is None:
+                raise SimulationError(f"AC run {excitation} at point {key} missed {k * FD:g} Hz")
+            values.append([row[column], row[column + 1]])
+        result[signal] = values
+    return result
+
+
+def _sweep(path: Path) -> dict:
+    names, rows = _table(path)
+    columns = {f"v({node})": name for name, node in NODES.items()}
+    columns["i(vhold_x)"] = "i_x"
+    for branch, device in DEVICES.items():
+        columns.update({f"{device}[{c}]": c for c in CAPACITANCES})
+    keep = [i for i, name in enumerate(names) if name in columns]
+    return {"columns": [columns[names[i]] for i in keep], "rows": [[r[i] for i in keep] for r in rows]}
+
+
+# the case
+
+
+def _case(case: dict) -> dict:
+    """Normalise the options of run() into the deck's case."""
+    known = {"codes", "auxen", "va", "vcas_offset", "x_held"}
+    unknown = set(case) - known
+    if unknown:
+        raise ValueError(f"unknown characterisation options: {', '.join(sorted(unknown))}")
+    auxen = int(case.get("auxen", 1))
+    if auxen not in (0, 1):
+        raise ValueError("auxen is 0 or 1")
+    va = case.get("va")
+    if va is not None:
+        # ST's gate bias forced: the codes are replaced, the DAC stays at code 4
+        points = [{"key": i, "label": f"va {float(v):.3f} V", "code": 4, "va": float(v)} for i, v in enumerate(va)]
+    else:
+        codes = [int(c) for c in case.get("codes", range(8))]
+        if not codes or any(c not in range(8) for c in codes):
+            raise ValueError("codes lie in 0 to 7")
+        points = [{"key": c, "label": f"code {c}", "code": c} for c in codes]
+    return {"auxen": auxen, "points": points, "vcas_offset": float(case.get("vcas_offset", 0.0)),
+            "x_held": bool(case.get("x_held", False)), "va": None if va is None else [float(v) for v in va]}
+
+
+def run(folder: Path, **case) -> Path:
+    """Run the characterisation deck in folder; return the path of its JSON.
+
+    Options (the default is the LNA as built, all eight codes):
+      codes=[...]        the trim codes to characterise
+      auxen=0            the auxiliary transistor off (DAC off, va at vss)
+      va=[...]           ST's gate bias forced to each value, in place of codes
+      vcas_offset=dV     vcas held dV above its operating point
+      x_held=True        x held at its operating point by an ideal source; the
+                         output is then the current into that source
+    Raises SimulationError when ngspice fails or leaves anything out.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spec = _case(case)
+    began = time.monotonic()
+    log = run_deck(folder, spec)
+    seconds = time.monotonic() - began
+    if FAILED_OP.search(log):
+        raise SimulationError(f"an operating point failed in {folder}/characterise.sp; see characterise.log")
+
+    output = "i(vhold_x)" if spec["x_held"] else "v(rfout)"
+    signals = [f"v({node})" for node in NODES.values()] + [output]
+    names = list(NODES) + ["out"]
+    points = []
+    for point in spec["points"]:
+        key = point["key"]
+        transfers = {}
+        for excitation in EXCITATIONS:
+            raw = _transfers(folder, key, excitation, signals)
+            transfers[excitation] = {name: raw[signal] for name, signal in zip(names, signals)}
+        points.append({**point, "op": _op(folder / f"op_{key}.txt"), "transfers": transfers})
+
+    reading = folder / READING
+    reading.write_text("".join(f"{p['key']} {p['op']['va']:.6f}\n"
+                               for p in points))
+    data = {
+        "about": "VENLA characterisation for venla.model",
+        "corner": {k[len('SIGNOFF_'):].lower(): v for k, v in os.environ.items() if k.startswith("SIGNOFF_")
+                   and k not in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")},
+        "case": {k: v for k, v in spec.items() if k != "points"},
+        "tones_hz": [F1, F2],
+        "grid_hz": FD,
+        "grid": grid_indices(),
+        "r_source": 50.0,
+        "r_load": 50.0,
+        "output": "current into the source holding x" if spec["x_held"] else "voltage at rfout",
+        "st_current_probe": ST_CURRENT_PROBE,
+        "points": points,
+        "sweeps": {branch: _sweep(folder / f"sweep_{branch}.txt") for branch in ("mt", "st", "cas")},
+        "reading": READING,
+        "seconds": round(seconds, 2),
+    }
+    path = folder / "characterisation.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def run_deck(folder: Path, spec: dict) -> str:
+    """Write and run the deck; clear old outputs first so none is read twice."""
+    for pattern in ("sweep_*.txt", "ac_*.txt", "op_*.txt", READING):
+        for old in folder.glob(pattern):
+            old.unlink()
+    text = lna_deck("VENLA characterisation for the Volterra model", spec["points"][0]["code"],
+                    spec["auxen"], deck(spec, folder))
+    return spice.run(folder, "characterise", text, ["sweep_cas.txt"])
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m venla.characterise",
+                                 description="Characterise VENLA for its Volterra model at the environment's corner.")
+    ap.add_argument("folder", type=Path)
+    ap.add_argument("--codes", type=int, nargs="+")
+    ap.add_argument("--auxen", type=int, default=1)
+    ap.add_argument("--va", type=float, nargs="+")
+    ap.add_argument("--vcas-offset", type=float, default=0.0)
+    ap.add_argument("--x-held", action="store_true")
+    args = ap.parse_args(argv)
+    case = {"auxen": args.auxen, "vcas_offset": args.vcas_offset, "x_held": args.x_held}
+    if args.codes is not None:
+        case["codes"] = args.codes
+    if args.va is not None:
+        case["va"] = args.va
+    try:
+        path = run(args.folder, **case)
+    except SimulationError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
