@@ -99,7 +99,7 @@ def transient_deck(t: dict, pin: float, record: Path) -> str:
     output = "i(vhold_x)" if t.get("x_held") else "v(rfout)"
     # a source that holds a node near its own operating point carries almost no
     # current, which abstol 1e-15 cannot settle on (the operating point fails)
-    options = OPTIONS.replace("abstol=1e-15", "abstol=1e-12") if lines else OPTIONS
+    options = OPTIONS.replace("abstol=1e-15", "abstol=1e-11") if lines else OPTIONS
     holds = "\n".join(f"vhold_{k} hold_{k} 0 dc 0\nrhold_{k} hold_{k} {node} 1e12" for k, node in n.items())
     body = f"""* two tones of {pin} dBm available power each from 50 ohm
 vtone1 src1 0 dc 0 sin(0 {vemf:.9e} {F1:.6e} 0 0 0)
@@ -137,7 +137,9 @@ def run_transients(folder: Path, jobs: list[tuple[str, str, Path]], parallel: in
             name, text, record = pending.pop(0)
             running.append((name, record, time.monotonic(), start(folder, name, text)))
         name, record, began, process = running.pop(0)
-        check(folder, name, process, [record.name])
+        log = check(folder, name, process, [record.name])
+        if characterise.FAILED_OP.search(log):
+            raise SimulationError(f"an operating point failed in {folder / name}.sp")
         print(f"  {name}: {time.monotonic() - began:.0f} s", file=sys.stderr)
 
 
@@ -215,7 +217,7 @@ def main(argv=None) -> int:
         for branch, review in (("mt", -180.0), ("st", 847.0)):
             op = c.point(4).op
             centre = c.centre(branch, 4)
-            held = (op[model.BRANCHES[branch]["gate"]], 0.421, 0.0)  # vgs, vds, vbs with s at 0
+            held = (op[model.DEVICES[branch]["g"]], 0.421, 0.0)  # vgs, vds, vbs with s at 0
             offset = tuple(h - c0 for h, c0 in zip(held, centre))
             d3 = c.polynomial(branch, 4).derivative((3, 0, 0), offset)
             print(f"dc_{branch}_d3i_dv3_code4 {d3 * 1e3:+7.0f} mA/V3 (review {review:+.0f})")

@@ -94,7 +94,7 @@ VCAS_HALF, VCAS_STEP = 0.040, 0.008
 DR_HALF, DR_STEP = 0.300, 0.060
 XC_HALF, XC_STEP = 0.020, 0.010
 
-OPTIONS = "reltol=1e-7 abstol=1e-12 vntol=1e-10"
+OPTIONS = "reltol=1e-7 abstol=1e-11 vntol=1e-10"
 FAILED_OP = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
 
 
