@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := sparam noise stability tone power startup twotone
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes
+.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,8 +22,19 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# venla_core's layout, drawn from the sizes in ip/venla_core.sp
+CORE_GDS := build/layout/venla_core.gds
+layout: $(CORE_GDS)
+$(CORE_GDS): layout/venla_core.py ip/venla_core.sp
+	@mkdir -p $(@D)
+	$(PYTHON) layout/venla_core.py $@ ip/venla_core.sp
+
+# the datasheet's layout figure
+doc/venla_core_layout.png: $(CORE_GDS) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ -8 8 -1.5 15
+
 # signoff run, whole, on each configuration
-signoff:
+signoff: layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

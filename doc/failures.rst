@@ -6,12 +6,35 @@ Each note gives what failed, why, and what was done. Figures are from the schema
 ST on its g3 plateau
 --------------------
 
-The first ST was 80 um at 0.2 to 0.62 mA. Its g3 was flat there (69 to 78 mA/V3), because in this kit's PSP model g3 of an sg13_lv NMOS rises only up to about 0.6 uA/um and then stays level. The eight codes moved IIP3 by less than 1 dB. We doubled ST to 160 um and moved its current down to 50 to 190 uA (K = 10, DAC base 5 and LSB 2 units), which raised IIP3 at the best code from 1.0 to 2.9 dBm (signoff sim twotone, tt). The codes still span the knee of g3 rather than its rising flank, and the code sweep at tt moves IIP3 by only 0.5 dB (2.6 to 3.1 dBm in a scratch sweep of the twotone deck at a 2 ps step, which the project does not keep). This stays open for the trim work.
+The first ST was 80 um at 0.2 to 0.62 mA. Its g3 was flat there (69 to 78 mA/V3), because in this kit's PSP model g3 of an sg13_lv NMOS rises only up to about 0.6 uA/um and then stays level. The eight codes moved IIP3 by less than 1 dB. We doubled ST to 160 um and moved its current down to 50 to 190 uA (K = 10, DAC base 5 and LSB 2 units), which raised IIP3 at the best code from 1.0 to 2.9 dBm (signoff sim twotone, tt). The codes still span the knee of g3 rather than its rising flank.
 
-MGTR gain of 2 dB
------------------
+A trim that does not move IIP3
+------------------------------
 
-With ST off the LNA reached +0.8 dBm and with ST on +2.9 dBm at tt, far from the 8 dB stretch row. Across codes, coil values and cascode widths (scratch runs of the twotone deck) the output-referred IP3 stayed near 17 dBm, so the third order of the cascode node and the load dominates once MT's is cancelled. This is review finding 6 in numbers. A smaller x node (fewer Mcas fingers) detunes the tank and cuts gain, so it was not taken. Open.
+The Volterra model (``python3 -m venla.model`` on the model bench's characterisation at tt, schematic) splits the IM3 of the circuit as built into its terms. Each term is given as the IIP3 it would set alone and its phase against MT's g3, at code 4:
+
+====================  ===========  =========
+term                  IIP3 alone   phase
+====================  ===========  =========
+MT's g3               +9.5 dBm     0 deg
+MT's Vds cross terms  +4.8 dBm     -12 deg
+MT's g_OB             +4.2 dBm     -25 deg
+ST's g3               +2.4 dBm     -180 deg
+ST's charges          +5.7 dBm     +57 deg
+cascode node          +0.2 dBm     -141 deg
+====================  ===========  =========
+
+MT's g3 is the smallest of its own terms. What ST has to cancel is mostly MT's dependence on its drain voltage (x swings by about 0.45 of MT's vgs, because Mcas's gm is only 2.2 times MT's) and the second-order products mixed again at x and at the gates. That rest lies about 146 degrees from ST's g3, not 180, so no g3 of ST can cancel it. IM3 is linear in ST's g3 term, and the best that any ST g3 could give is +3.1 dBm, against +2.9 dBm at code 4 (``python3 sizing/variants.py as_built``). The codes move IIP3 over +2.55 to +3.04 dBm. The eight-code two-tone sweep therefore has no peak with codes 0 and 7 3 dB under it, and the stretch row mgtr_gain stays unmet.
+
+Three remedies were tried on the model at tt, schematic, each with ``python3 sizing/variants.py NAME`` (a copy of the project with a few netlist edits, then the model, sparam and noise benches). None made the trim a lever without losing a binding row, so the transconductor stays as built.
+
+1. A longer MT (``mt_l018``, ``mt_l020``: MT and CTm at 0.18 or 0.2 um). The vcas generator's replica of MT is still 0.13 um, so x - s also fell, from 0.416 to 0.356 V. The rest turns to 172 to 175 degrees from ST's g3, so a null exists, but MT's larger Vds and g2 terms make it 2.4 to 3.5 times ST's g3 at the codes, beyond ST's plateau. IIP3 fell to -0.3 dBm at code 4 (-0.8 dBm with 0.2 um), with NF 2.06 dB and S21 13.3 dB.
+2. A wider ST on top of the longer MT (``mt_l018_st320``, ``mt_l018_st440``, ``mt_l018_st560``). ST's own charges and g2 grow with it, so the g3 needed grows too (1.6 to 2.0 times what the codes give at 320 um), and the null stays out of reach. ST's overlap capacitance lowers fT of the gate node: S21 fell to 11.1, 9.6 and 8.4 dB, S11 to -7.6, -5.9 and -4.9 dB, and NF rose to 2.5, 3.0 and 3.4 dB. IIP3 rose to +3.0, +5.3 and +7.2 dBm only as the gain fell, and stayed flat over the codes.
+3. MT's operating point against its drain voltage: x - s moved by the vcas generator's margin resistor (``x_low``, ``x_high``: 0.357 and 0.483 V against 0.416 V), MT's finger width (``mt_finger_1u3``, ``mt_finger_2u0``, ``mt_finger_2u4``), and a lower x with a 240 um ST (``x_8_st240``, ``x_10_st240``). A lower x or a lower MT density turns the rest toward 170 to 177 degrees but makes it larger (ST's g3 needed 2.5 to 8 times over), and costs MT the headroom of review finding 15. A higher x or a denser MT turns it away (117 to 136 degrees) and takes the slopes out of 2.7 to 3.3. The best of these, ``x_10_st240``, gives +4.4 dBm at code 4 with slopes 3.04 to 3.08, S21 13.1 dB, S11 -11.3 dB and NF 2.05 dB, but it is flat over the codes (+4.1 to +4.6 dBm) and moves MT 17 mV closer to triode.
+
+A Mcas of 0.18 um (``mcas_l018``) raised IIP3 at -35 dBm to +5.3 dBm by a near null of the third order, but the slopes then read 2.30 to 4.22, so no code qualifies. A PMOS that bled 2.5 or 5 mA into x to raise Mcas's gm (a scratch copy of the top level, not kept) pushed x down, put MT near triode, and gave -5.1 and -10.2 dBm.
+
+Best figures, as built: IIP3 +3.04 dBm at code 2 (model) and mgtr_gain 2.15 dB (twotone, tt, schematic). A trim that moves IIP3 in this kit needs a cascode node whose swing does not reach MT's drain (a much larger cascode gm), which the power budget does not allow with this topology.
 
 vcas decoupling
 ---------------
