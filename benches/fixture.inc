@@ -11,9 +11,10 @@ vio iovdd 0 {vddio}
 xpadin 0 vdd 0 iovdd rfin rfin_res sg13g2_IOPadAnalog
 xpadout 0 vdd 0 iovdd rfout rfout_res sg13g2_IOPadAnalog
 
-* iref from a PMOS mirror, so the pin never rises above vdd
-xmrefd pref pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmrefo irefm pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* iref from a PMOS mirror, so the pin never rises above vdd. 32 um keeps
+* the output saturated with vb near 0.8 V at 1.08 V, where 8 um gave 83 uA.
+xmrefd pref pref vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xmrefo irefm pref vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 virefm irefm iref 0
 
 * trim pins through 1 kOhm

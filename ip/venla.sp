@@ -6,7 +6,7 @@
 .include venla_trim.sp
 
 .subckt venla rfin rfout iref t2 t1 t0 auxen vdd vss
-.param lg=8n ls=0.7n ld=4.1n
+.param lg=7.0n ls=0.8n ld=3.72n
 
 * input match
 xlg rfin in venla_coil l={lg}

@@ -21,11 +21,4 @@ xcr vb vcas xr vss sg13_lv_nmos w=16u l=0.13u ng=4
 * CTs: eight ST fingers, diode at vss, takes the DAC current
 xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
-* estimated wire loads
-cwx x vss 60f
-cws s vss 40f
-cwd dr vss 40f
-cwm gm vss 10f
-cwa ga vss 10f
-cwr xr vss 2f
 .ends venla_core

@@ -19,13 +19,10 @@ xn0b m0 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp0a e0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xp0b e0 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* base, always on with auxen: 5 unit cells
+* base, always on with auxen: one unit cell, so code 0 puts ST at about
+* 10 uA, under the two-tone optimum, and the codes bracket it
 xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
-xub_2 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_3 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_4 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xub_5 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xsb db ab va vdd sg13_lv_pmos w=5u l=0.13u ng=1 $ 1u per uA, equal drop per group
+xsb db ab va vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
 * t2: 8 unit cells
 xu2_1 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room

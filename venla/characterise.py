@@ -64,16 +64,55 @@ NODES = {
     "vcas": "xdut.vcas",
     "va": "xdut.va",
 }
-# ST's drain current at the operating point, as the device reports it. An
-# extracted core renames devices: set this path to the extracted ST.
-ST_CURRENT_PROBE = "@n.xdut.xcore.xst.nsg13_lv_nmos[ids]"
-# The devices whose capacitances the sweeps read (the kit's PSP instance inside
-# each sg13_lv_nmos); an extracted core renames these as well.
-DEVICES = {
-    "mt": "@n.xdut.xcore.xmt.nsg13_lv_nmos",
-    "st": "@n.xdut.xcore.xst.nsg13_lv_nmos",
-    "cas": "@n.xdut.xcore.xmc.nsg13_lv_nmos",
-}
+# The core's transistors are found in its netlist as signoff serves it, so
+# the schematic (one instance a device) and the extracted layout (one
+# instance a finger, some drawn with drain and source swapped) read alike.
+# A device is known by its gate net and, for Mcas, its drain.
+BRANCHES = {"mt": ("gm", "x"), "st": ("ga", "x"), "cas": ("vcas", "dr")}
+PROBE = "@n.xdut.xcore.{}.nsg13_lv_nmos"
+
+
+def core_fingers(netlist: Path) -> dict:
+    """{branch: [(instance, drain net), ...]} of venla_core in a SPICE netlist."""
+    text = netlist.read_text()
+    body = re.search(r"(?ims)^\.subckt\s+venla_core\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError(f"{netlist} holds no venla_core")
+    fingers = {branch: [] for branch in BRANCHES}
+    for line in body[1].splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] != "sg13_lv_nmos":
+            continue
+        name, drain, gate, source = (w.lower() for w in words[:4])
+        for branch, (gate_net, drain_net) in BRANCHES.items():
+            if gate == gate_net and drain_net in (drain, source):
+                fingers[branch].append((name, drain))
+    for branch, found in fingers.items():
+        if not any(drain == BRANCHES[branch][1] for _, drain in found):
+            raise SimulationError(f"{netlist}: no {branch} finger with its drain on {BRANCHES[branch][1]}")
+    return fingers
+
+
+def representatives(fingers: dict) -> dict:
+    """{branch: (probe of one finger drawn drain to its drain net, number of fingers)}.
+
+    The sweeps read the capacitances of that one finger and scale them by the
+    count; fingers of one device share their size and bias.
+    """
+    chosen = {}
+    for branch, found in fingers.items():
+        name = next(name for name, drain in found if drain == BRANCHES[branch][1])
+        chosen[branch] = (PROBE.format(name), len(found))
+    return chosen
+
+
+def st_current_lines(fingers: dict) -> str:
+    """Control lines that sum ST's fingers' drain currents into st_current."""
+    lines = ["let st_current = 0"]
+    lines += [f"let st_current = st_current + {PROBE.format(name)}[ids]" for name, _ in fingers["st"]]
+    return "\n".join(lines)
+
+
 # PSP's capacitances: intrinsic cXY (-dQX/dVY, cXX = dQX/dVX), overlap, junction
 CAPACITANCES = ("cgg", "cgd", "cgb", "cdd", "cdg", "cdb", "csg", "csd", "csb", "cgsol", "cgdol", "cjs", "cjd")
 # nodes that take a test current in the AC runs
@@ -132,7 +171,8 @@ def deck(case: dict, folder: Path) -> str:
     output = "i(vhold_x)" if case["x_held"] else "v(rfout)"
     ks = grid_indices()
     kmax = ks[-1]
-    probe = ST_CURRENT_PROBE
+    fingers = core_fingers(Path(os.environ["SIGNOFF_NETLIST"]))
+    devices = representatives(fingers)
 
     points = []
     for point in case["points"]:
@@ -147,7 +187,8 @@ def deck(case: dict, folder: Path) -> str:
         if case["x_held"]:
             lines += [f"let held = v({NODES['x']})", _hold("x", "held"), "op"]
         lines += [
-            f"wrdata {folder}/op_{key}.txt {nodes} {probe}",
+            st_current_lines(fingers),
+            f"wrdata {folder}/op_{key}.txt {nodes} st_current",
             f"let g = v({NODES['ga']})",
             "if g < $ga_min\n  set ga_min = \"$&g\"\nend",
             "if g > $ga_max\n  set ga_max = \"$&g\"\nend",
@@ -163,7 +204,7 @@ def deck(case: dict, folder: Path) -> str:
         points.append("\n".join(lines))
 
     def sweep_columns(branch):
-        return f"{nodes} i(vhold_x) " + " ".join(f"{DEVICES[branch]}[{c}]" for c in CAPACITANCES)
+        return f"{nodes} i(vhold_x) " + " ".join(f"{devices[branch][0]}[{c}]" for c in CAPACITANCES)
 
     n = NODES
     injections = "\n".join(f"iinj_{name} 0 {NODES[name]} dc 0 ac 0" for name in INJECTED)
@@ -277,7 +318,7 @@ def _op(path: Path) -> dict:
     names, rows = _table(path)
     values = dict(zip(names[1:], rows[0][1:]))
     op = {name: values[f"v({node})"] for name, node in NODES.items()}
-    op["st_current"] = values[ST_CURRENT_PROBE]
+    op["st_current"] = values["st_current"]
     return op
 
 
@@ -299,14 +340,16 @@ def _transfers(folder: Path, key: int, excitation: str, outputs: list[str]) -> d
     return result
 
 
-def _sweep(path: Path) -> dict:
+def _sweep(path: Path, probe: str, count: int) -> dict:
+    """A device's sweep, its one finger's capacitances scaled to all its fingers."""
     names, rows = _table(path)
     columns = {f"v({node})": name for name, node in NODES.items()}
     columns["i(vhold_x)"] = "i_x"
-    for branch, device in DEVICES.items():
-        columns.update({f"{device}[{c}]": c for c in CAPACITANCES})
+    columns.update({f"{probe}[{c}]": c for c in CAPACITANCES})
     keep = [i for i, name in enumerate(names) if name in columns]
-    return {"columns": [columns[names[i]] for i in keep], "rows": [[r[i] for i in keep] for r in rows]}
+    scale = [count if columns[names[i]] in CAPACITANCES else 1 for i in keep]
+    return {"columns": [columns[names[i]] for i in keep],
+            "rows": [[r[i] * k for i, k in zip(keep, scale)] for r in rows]}
 
 
 # the case
@@ -355,6 +398,7 @@ def run(folder: Path, **case) -> Path:
     if FAILED_OP.search(log):
         raise SimulationError(f"an operating point failed in {folder}/characterise.sp; see characterise.log")
 
+    fingers = core_fingers(Path(os.environ["SIGNOFF_NETLIST"]))
     output = "i(vhold_x)" if spec["x_held"] else "v(rfout)"
     signals = [f"v({node})" for node in NODES.values()] + [output]
     names = list(NODES) + ["out"]
@@ -381,9 +425,10 @@ def run(folder: Path, **case) -> Path:
         "r_source": 50.0,
         "r_load": 50.0,
         "output": "current into the source holding x" if spec["x_held"] else "voltage at rfout",
-        "st_current_probe": ST_CURRENT_PROBE,
+        "fingers": {branch: len(found) for branch, found in fingers.items()},
         "points": points,
-        "sweeps": {branch: _sweep(folder / f"sweep_{branch}.txt") for branch in ("mt", "st", "cas")},
+        "sweeps": {branch: _sweep(folder / f"sweep_{branch}.txt", *representatives(fingers)[branch])
+                   for branch in BRANCHES},
         "reading": READING,
         "seconds": round(seconds, 2),
     }

@@ -319,7 +319,7 @@ class Characterisation:
 
     def st_current_op(self, code) -> float:
         """The LNA's own ST current at this code's operating point, no holds, A
-        (the device probe venla.characterise.ST_CURRENT_PROBE)."""
+        (the sum of its fingers' device probes, venla.characterise.st_current_lines)."""
         return self.point(code).op["st_current"]
 
     def vgs_aux(self, code) -> float:

@@ -1,0 +1,58 @@
+"""The core's transistors found in the netlist that signoff serves."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cases import core_netlists as N  # noqa: E402
+
+from venla import characterise  # noqa: E402
+from venla.spice import SimulationError  # noqa: E402
+
+
+def fingers_of(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text("* pads and other cells\n.subckt other a b\nxq a gm b vss sg13_lv_nmos w=1u l=0.13u\n.ends other\n" + text)
+    return characterise.core_fingers(path)
+
+
+def test_schematic_one_instance_a_device(tmp_path):
+    fingers = fingers_of(tmp_path, N.SCHEMATIC)
+    assert fingers == {"mt": [("xmt", "x")], "st": [("xst", "x")], "cas": [("xmc", "dr")]}
+    assert characterise.representatives(fingers) == {
+        "mt": ("@n.xdut.xcore.xmt.nsg13_lv_nmos", 1),
+        "st": ("@n.xdut.xcore.xst.nsg13_lv_nmos", 1),
+        "cas": ("@n.xdut.xcore.xmc.nsg13_lv_nmos", 1)}
+
+
+def test_extracted_fingers_in_both_orientations(tmp_path):
+    fingers = fingers_of(tmp_path, N.EXTRACTED)
+    assert [name for name, _ in fingers["mt"]] == ["x2", "x4", "x6"]
+    assert [name for name, _ in fingers["st"]] == ["x1", "x3", "x7", "x8"]
+    assert [name for name, _ in fingers["cas"]] == ["x0", "x5"]
+    # capacitances come from a finger drawn drain to the device's drain net
+    assert characterise.representatives(fingers) == {
+        "mt": ("@n.xdut.xcore.x2.nsg13_lv_nmos", 3),
+        "st": ("@n.xdut.xcore.x3.nsg13_lv_nmos", 4),
+        "cas": ("@n.xdut.xcore.x5.nsg13_lv_nmos", 2)}
+
+
+def test_st_current_sums_every_finger(tmp_path):
+    lines = characterise.st_current_lines(fingers_of(tmp_path, N.EXTRACTED)).splitlines()
+    assert lines[0] == "let st_current = 0"
+    assert sorted(lines[1:]) == sorted(f"let st_current = st_current + @n.xdut.xcore.{name}.nsg13_lv_nmos[ids]"
+                                       for name in ("x1", "x3", "x7", "x8"))
+
+
+def test_no_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt venla_trim va vbp t2 t1 t0 auxen vdd vss\n.ends venla_trim\n")
+    with pytest.raises(SimulationError, match="no venla_core"):
+        characterise.core_fingers(path)
+
+
+def test_device_without_a_straight_finger_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no st finger"):
+        fingers_of(tmp_path, N.ST_ALL_FLIPPED)
