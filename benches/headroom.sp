@@ -24,7 +24,7 @@ foreach code 0 7
   end
 
   * bias feeds and every DAC cell and switch, PMOS
-  foreach device xbias.xfeed xbias.xcasfeed xtrim.xub_1 xtrim.xsb xtrim.xu2_1 xtrim.xu2_2 xtrim.xu2_3 xtrim.xu2_4 xtrim.xu2_5 xtrim.xu2_6 xtrim.xu2_7 xtrim.xu2_8 xtrim.xs2 xtrim.xu1_1 xtrim.xu1_2 xtrim.xu1_3 xtrim.xu1_4 xtrim.xs1 xtrim.xu0_1 xtrim.xu0_2 xtrim.xs0
+  foreach device xbias.xfeed xbias.xcasfeed xtrim.xub_1 xtrim.xsb xtrim.xu2_1 xtrim.xu2_2 xtrim.xu2_3 xtrim.xu2_4 xtrim.xs2 xtrim.xu1_1 xtrim.xu1_2 xtrim.xs1 xtrim.xu0_1 xtrim.xs0
     let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
     echo "headroom_mv = $&margin $device"
   end

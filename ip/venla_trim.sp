@@ -20,32 +20,26 @@ xp0a e0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xp0b e0 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * base, always on with auxen: one unit cell, so code 0 puts ST at about
-* 10 uA, under the two-tone optimum, and the codes bracket it
+* 10 uA. One unit a step keeps ST at 10 to 80 uA, under the IIP3 optimum,
+* where the IM3 slope at -32 dBm stays clear of 2.7 on the extracted core.
 xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xsb db ab va vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
-* t2: 8 unit cells
+* t2: 4 unit cells
 xu2_1 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xu2_2 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu2_3 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xu2_4 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_5 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_6 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_7 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu2_8 d2 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xs2 d2 e2 va vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ 1u per uA, equal drop per group
+xs2 d2 e2 va vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
-* t1: 4 unit cells
+* t1: 2 unit cells
 xu1_1 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xu1_2 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu1_3 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xu1_4 d1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xs1 d1 e1 va vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 1u per uA, equal drop per group
+xs1 d1 e1 va vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
-* t0: 2 unit cells
+* t0: 1 unit cell
 xu0_1 d0 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
-xu0_2 d0 vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xs0 d0 e0 va vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 1u per uA, equal drop per group
+xs0 d0 e0 va vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
 * auxen low: hold va at vss
 xpd va ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sinks switch leakage only

@@ -7,6 +7,13 @@ code with the best predicted IIP3 among those whose slope fit over -38, -35
 and -32 dBm and both its segments lie in 2.7 to 3.3. An IIP3 outside that
 slope window is not a third-order figure (design review, finding 4), so a
 code whose slope leaves it is never picked, however high its IIP3.
+
+The predicted slopes are taken down by SLOPE_BIAS before they are judged.
+Against the two-tone bench the model's slopes read high, never low: by 0 to
+0.18 on the schematic, and by 0.04 to 0.09 on the extracted core at tt (code
+3: fit 2.790 and segments 2.842 and 2.739 predicted, 2.726, 2.801 and 2.651
+measured), most in the segment from -35 to -32 dBm, where dr swings beyond
+what the model's polynomials hold.
 """
 
 from __future__ import annotations
@@ -18,6 +25,7 @@ from pathlib import Path
 from venla import model
 
 SLOPE_MIN, SLOPE_MAX = 2.7, 3.3
+SLOPE_BIAS = 0.09
 CODES = range(8)
 # a va reading outside this range is not a reading of this bias, V
 VA_RANGE = (0.0, 1.5)
@@ -28,7 +36,7 @@ class TrimError(ValueError):
 
 
 class NoCodeQualifies(TrimError):
-    """No code's predicted slopes all lie in SLOPE_MIN to SLOPE_MAX; lines
+    """No code's predicted slopes all lie in the guarded window; lines
     hold each code's prediction and the reason."""
 
     def __init__(self, lines: list[str]):
@@ -66,8 +74,13 @@ def read_reading(path) -> dict[int, float]:
     return reading
 
 
+def slopes(p) -> tuple[float, float, float]:
+    """The fit and both segment slopes of a prediction, less the model's bias."""
+    return tuple(round(s - SLOPE_BIAS, 6) for s in (p.im3_slope, p.im3_slope_lower, p.im3_slope_upper))
+
+
 def slopes_ok(p) -> bool:
-    return all(SLOPE_MIN <= s <= SLOPE_MAX for s in (p.im3_slope, p.im3_slope_lower, p.im3_slope_upper))
+    return all(SLOPE_MIN <= s <= SLOPE_MAX for s in slopes(p))
 
 
 def pick(predictions) -> tuple[int, list[str]]:
@@ -86,13 +99,14 @@ def pick(predictions) -> tuple[int, list[str]]:
     for p in sorted(predictions, key=lambda p: p.code):
         ok = slopes_ok(p) and math.isfinite(p.iip3_dbm)
         verdict = "qualifies" if ok else f"slope outside {SLOPE_MIN} to {SLOPE_MAX}"
-        lines.append(f"code {p.code}: iip3 {p.iip3_dbm:+.2f} dBm, slope {p.im3_slope:.3f} "
-                     f"({p.im3_slope_lower:.3f}, {p.im3_slope_upper:.3f}), {verdict}")
+        fit, lower, upper = slopes(p)
+        lines.append(f"code {p.code}: iip3 {p.iip3_dbm:+.2f} dBm, slope less bias {fit:.3f} "
+                     f"({lower:.3f}, {upper:.3f}), {verdict}")
         if ok:
             qualified.append(p)
     if not qualified:
         lines.append(f"no code qualifies: every code's IM3 slope (the fit or a segment) lies outside "
-                     f"{SLOPE_MIN} to {SLOPE_MAX}, so none of their IIP3 figures is a third-order one")
+                     f"{SLOPE_MIN} to {SLOPE_MAX} once the model's bias of {SLOPE_BIAS} is taken off, so none of their IIP3 figures is a third-order one")
         raise NoCodeQualifies(lines)
     best = max(qualified, key=lambda p: p.iip3_dbm)
     lines.append(f"picked code {best.code}: best predicted IIP3 {best.iip3_dbm:+.2f} dBm "
