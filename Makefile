@@ -2,16 +2,16 @@
 
 CONFIG := signoff/venla.toml
 CORNER ?= tt
-BENCHES := sparam noise stability tone power startup twotone
+BENCHES := sparam noise stability tone power startup model twotone
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes layout
+.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes layout model-cases
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # every bench of the LNA at one corner, with the rows it meets or misses
-sim: setup
+sim: setup layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -E '^row ' || exit 1; \
@@ -45,7 +45,7 @@ pending:
 	@cat signoff/pending
 
 # Vds - Vdsat of every device in the bias path at codes 0 and 7
-headroom:
+headroom: layout
 	signoff sim $(CONFIG) headroom --corner $(CORNER) > /dev/null
 	@grep -E '^(code|headroom_mv) ' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
 
@@ -54,5 +54,11 @@ sizing:
 	cd sizing && $(PYTHON) size_venla.py
 
 # two-tone IIP3 of all eight codes beside the model and the trim's pick, outside CI
-eight-codes: setup
+eight-codes: setup layout
 	signoff sim $(CONFIG) eight_codes --corner $(CORNER)
+
+# the Volterra model beside two-tone transients of the same configurations,
+# outside CI (a first run takes about 25 minutes on 3 cores)
+model-cases: setup layout
+	signoff sim $(CONFIG) model --corner tt > /dev/null
+	$(PYTHON) benches/model_cases.py --from-signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "not yet" means it waits for a part on signoff/pending.
+The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan, and 19 to 23 from a review of the first circuit. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "not yet" means it waits for a part on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - No DC current in either gate, no bias impedance at s.
      - twotone at tt; the eight-code make target
-     - twotone built, eight-code target not yet
+     - built: twotone at the trimmed code, model bench, ``make eight-codes``
    * - 3
      - The self-biased source node followed ST's rectified current and bent the IM3 slope.
      - high
@@ -36,7 +36,7 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Model with g4 and g5; trim picks only codes whose predicted slopes pass.
      - twotone iip3 and slopes; a model test with a known fifth-order term
-     - twotone built, model not yet
+     - built: model with g4 and g5 and a test on a known fifth-order term; the trim judges slopes less the model's measured bias
    * - 5
      - A floor 90 dB under the tones with a 15 dB margin refused any well-trimmed part and let slope 3.00 read 3.32.
      - high
@@ -48,7 +48,7 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Mcas's g1 to g3 and the admittance of x enter the model.
      - twotone.model_error_db
-     - not yet
+     - built: Mcas's terms and its charges in the model; model_error_db at tt
    * - 7
      - NF budgeted from the low-frequency formula, MT share 1.8 to 2.2 dB, 3.7 dB at ss_hot.
      - medium
@@ -72,7 +72,7 @@ The plan went through a design review that worked concrete cases through it, and
      - medium
      - Sweep on the LNA's own instance in the same session.
      - trim_mc printing ST's current from both
-     - not yet
+     - built: trim_mc prints ST's current from the sweep beside the sum of its fingers' probes, held by a goal at 0.1 %
    * - 11
      - Lg of 8 nH at Q = 10 costs 0.95 dB, not 0.8 dB.
      - low
@@ -84,19 +84,19 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Control transistors fed by currents, so ST's bias is a current density.
      - trim_mc; the model bench's code at every corner; the range crossings
-     - not yet
+     - built: trim_mc at tt, model bench at every corner; range crossings not yet run
    * - 13
      - At the g3 peak the codes move ST's g3 by 3 %, far less than the corner spread.
      - high
      - ST moved to the flank of its g3, DAC span from the corner spread.
      - ``make sizing`` prints g3 and g5 of ST at every corner
-     - open: in this kit's model ST's g3 has a plateau above about 0.5 uA/um, the codes span its knee, and the codes move IIP3 by only 0.5 dB at tt (see failures)
+     - open: ST's codes sit on its g3 plateau, and the model shows the rest of the third order 146 degrees from ST's g3 (see failures, "A trim that does not move IIP3")
    * - 14
      - CTm in an undrawn block could not match MT (sigma of MT's current about 4.9 %).
      - high
      - CTm and its cascode replica moved into venla_core beside MT.
      - DRC and LVS of the drawn core; trim_mc
-     - CTm is in the core; layout not yet
+     - built: CTm drawn beside MT in venla_core, DRC and LVS clean, every bench on the extracted core
    * - 15
      - No single x gives the vcas generator 0.15 V of headroom at 1.08 V, keeps MT's margin hot and keeps the CTm cascode saturated at ff_hot.
      - medium
@@ -114,10 +114,40 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Both segment slopes printed as im3_slope beside the fit and held to 2.7 to 3.3; the trim must apply the same rule.
      - pytest case with a fifth-order null (fit 3.00, segments -0.18 and 6.18); twotone
-     - built in the bench, trim not yet
+     - built in the bench and the trim, which judges predicted slopes less the model's bias
    * - 18
      - Fast transistors never met typical or large capacitors, hiding the peak gain.
      - medium
      - Crossings ff with typical and worst-case passives at -20 C, ss with typical and best-case passives at 85 C.
      - signoff/venla_crossings.toml: sparam, noise, stability (S21 15.0 dB highest, at ff_cold with typical passives)
+     - built
+   * - 19
+     - ST's g3 was 4.7 times MT's and on its plateau, so the codes moved IIP3 by 0.3 dB and ST gave 2.2 dB over auxen low.
+     - high
+     - The model splits IIP3 into its terms and chose among the remedies. A longer MT, a wider ST and MT's bias against x were tried; none made the codes a lever without losing S21, S11, NF or MT's headroom.
+     - model bench terms at every corner; ``python3 sizing/variants.py``; ``make eight-codes``; twotone.mgtr_gain_db
+     - open: trim_lever and mgtr_gain on signoff/pending
+   * - 20
+     - signoff/pending blamed the cascode node and the load alone.
+     - medium
+     - Pending and failure notes give the model's terms: MT's Vds cross terms and g_OB, ST's g3, the cascode node.
+     - model bench; doc/failures.rst
+     - built
+   * - 21
+     - Nothing printed where the worst K and abs(Delta) lie.
+     - low
+     - The stability bench prints k_min_ghz and delta_max_ghz.
+     - stability bench; a pytest case with the worst points in both orders
+     - built
+   * - 22
+     - The two-tone bench ran at a fixed code 4, so iip3 was not after trim.
+     - medium
+     - twotone takes its code from the trim procedure at its own corner; ``make eight-codes`` records every code beside the model and the pick.
+     - twotone.code; the eight-code record in the datasheet
+     - built
+   * - 23
+     - A model in Vgs alone misses MT's Vds and cross terms, which x's swing brings in at first order.
+     - high
+     - The model carries MT's, ST's and Mcas's polynomials in vgs, vds and vbs, with their charges, from the LNA's own sweeps.
+     - tests on a two-dimensional polynomial with known cross terms; ``make model-cases`` (within 0.22 dB of every case on the schematic)
      - built

@@ -60,3 +60,44 @@ Noise bench read one code
 -------------------------
 
 The first noise bench selected the plot noise1 after each analysis, which stays the code 0 spectrum, so it printed code 0's NF eight times. It now destroys the noise plots after each code. Code 0 has the highest NF, so the worst figures did not change.
+
+Model without the terminal charges
+----------------------------------
+
+A Volterra model built on the drain currents alone read 2.2 dB low at code 4 against the two-tone bench. The cascode node's term is a near cancellation of Mcas terms of +9 dBm and more, and the currents of the nonlinear gate-source charge at x are as large as what is left. The model now integrates each device's gate, drain and source charges from the capacitances that the sweeps read, and every validation case lies within 0.22 dB of its transient (``make model-cases`` on the schematic at tt, before the layout was in).
+
+Mcas fit
+--------
+
+Fitted over +-80 mV of Vgs in moderate inversion, the cascode term moved between +0.3 and +3.5 dBm with the fit's settings. The sweep now covers +-40 mV at 8 mV steps and Vds +-0.3 V, and g3 moves by less than 3 % when the window shrinks. Widening the Vds window to +-0.45 or +-0.6 V, to cover dr's swing at -32 dBm, bent the fit through Mcas's triode edge at 1.08 V: the ss_hot slopes read 1.1 to 2.4 and ss_cold's 3.5 to 3.7 (model bench, extracted core). The window stays at +-0.3 V, and the trim takes the model's slope bias into account (below).
+
+Operating point with x held
+---------------------------
+
+With x held by a source at its own voltage and ST off, the source carries almost no current, and an absolute tolerance of 1e-15 A (1e-12 with ST off) never settled, so ngspice fell back to a transient operating point. The characterisation runs at abstol 1e-11, and the validation script refuses a run whose log shows a transient operating point.
+
+Layout of venla_core
+--------------------
+
+The layout script met these faults on its way to a clean DRC and LVS (``signoff run signoff/venla_core.toml``):
+
+- The substrate ring's contacts overlapped the ptap strips' and merged into bar contacts. The strip contacts now stop 0.18 um short of the ring.
+- The Metal2 gate strap of CTm and CTs was missing, leaving Via1 and Via2 without Metal2.
+- Dummy transistors with their gate on the end net were not dropped by LVS, and Magic then counted each net's diffusion a second time (about 0.2 pF of false junction on x and on dr). The dummies are poly lines on the field, tied to the ptap, so the end fingers' diffusion edges are not matched to the inner ones.
+- The first extraction put 285 fF on x, 175 fF of it to dr. Narrower strips, shorter buses and 0.8 um between the x and dr straps brought it to 205 fF, 106 fF of it to dr, 78 fF of which is Mcas's own finger strips.
+- Too few Via2 carried MT's 5.5 mA at x. The script now asserts the kit's current-density limits on every strip, via and strap.
+
+Extracted core detunes the LNA
+------------------------------
+
+With the extracted core in place of the schematic and its estimated wire loads, S21 peaked at 2.325 GHz and read 12.7 dB at 2.44 GHz, with S11 at -12.7 dB (broadband bench, tt). The 151 fF of wiring on dr and the 106 fF from x to dr pulled the tank down, and the gate wiring the match. Lg, Ls and Ld went from 8, 0.7 and 4.1 nH to 7.0, 0.8 and 3.72 nH, which gives S21 13.7 dB and S11 -15.8 dB at tt. The extracted cascode node costs IIP3: +1.6 to +1.8 dBm at tt against +2.9 dBm on the schematic (scratch two-tone runs at -35 dBm, model bench).
+
+Trim picked a code whose slope failed
+-------------------------------------
+
+On the extracted core the trim picked code 3, predicted at a fit of 2.790 with segments 2.842 and 2.739, and the twotone bench measured 2.726, 2.801 and 2.651, so iip3_slope failed (``signoff sim signoff/venla.toml twotone --corner tt``). The model's slopes read high, never low, by up to 0.18 on the schematic and 0.04 to 0.09 here. The trim procedure now takes 0.09 off each predicted slope before it holds them to 2.7 to 3.3. The DAC step went from two units to one, so the codes put ST at 10 to 80 uA, where the slopes lie higher, and its base from five units to one.
+
+Bench iref mirror
+-----------------
+
+The benches' iref mirror (8 um, 1 um long) left saturation at 1.08 V with vb near 0.8 V and gave 83 uA in place of 100 uA at ss_cold, so MT ran about 17 % low at the slow corners. It is now 32 um wide.
