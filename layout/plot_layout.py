@@ -51,6 +51,7 @@ def main(gds, png, zoom=None):
         zax.set_ylim(zy0, zy1)
         zax.set_title("window")
     axes[0][-1].legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=8)
+    fig.suptitle("drawn by layout/venla_core.py, plotted by layout/plot_layout.py", fontsize=8)
     fig.tight_layout()
     fig.savefig(png)
 
