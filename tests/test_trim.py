@@ -41,12 +41,12 @@ def test_rising_and_falling_codes(order):
 
 
 @pytest.mark.parametrize("slopes", [
-    (3.40, 3.0, 3.0),   # fit above the window, the bias taken off
+    (3.42, 3.0, 3.0),   # fit above the window, the bias taken off
     (2.65, 3.0, 3.0),   # fit below
     (3.0, 2.6, 3.0),    # lower segment below
-    (3.0, 3.0, 3.4),    # upper segment above
-    (3.0, 3.40, 3.0),   # lower segment just above, the model's bias taken off
-    (3.0, 3.0, 2.78),   # upper segment just below
+    (3.0, 3.0, 3.45),   # upper segment above
+    (3.0, 3.42, 3.0),   # lower segment just above, the model's bias taken off
+    (3.0, 3.0, 2.80),   # upper segment just below
     (3.0, 3.0, 2.75),   # inside 2.7 to 3.3 as predicted, under it less the bias
 ])
 def test_a_slope_outside_the_window_is_never_picked(slopes):
@@ -59,10 +59,10 @@ def test_a_slope_outside_the_window_is_never_picked(slopes):
 
 
 def test_slopes_on_the_edges_qualify():
-    # predicted slopes less the model's bias of 0.09, held to 2.7 to 3.3
-    assert trim.SLOPE_BIAS == 0.09
-    codes = [prediction(0, 1.0, 2.79, 2.79, 2.79), prediction(1, 2.0, 3.39, 3.39, 3.39),
-             prediction(2, 3.0, 3.0, 2.79, 3.39)]
+    # predicted slopes less the model's bias of 0.11, held to 2.7 to 3.3
+    assert trim.SLOPE_BIAS == 0.11
+    codes = [prediction(0, 1.0, 2.81, 2.81, 2.81), prediction(1, 2.0, 3.41, 3.41, 3.41),
+             prediction(2, 3.0, 3.0, 2.81, 3.41)]
     assert trim.pick(codes)[0] == 2
     assert trim.pick(codes[:2])[0] == 1
 

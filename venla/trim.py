@@ -10,10 +10,9 @@ code whose slope leaves it is never picked, however high its IIP3.
 
 The predicted slopes are taken down by SLOPE_BIAS before they are judged.
 Against the two-tone bench the model's slopes read high, never low: by 0 to
-0.18 on the schematic, and by 0.04 to 0.09 on the extracted core at tt (code
-3: fit 2.790 and segments 2.842 and 2.739 predicted, 2.726, 2.801 and 2.651
-measured), most in the segment from -35 to -32 dBm, where dr swings beyond
-what the model's polynomials hold.
+0.18 on the schematic, and by 0.04 to 0.11 on the extracted core at tt in
+the eight-code sweep (``make eight-codes``), most in the segment from -35 to
+-32 dBm, where dr swings beyond what the model's polynomials hold.
 """
 
 from __future__ import annotations
@@ -25,7 +24,7 @@ from pathlib import Path
 from venla import model
 
 SLOPE_MIN, SLOPE_MAX = 2.7, 3.3
-SLOPE_BIAS = 0.09
+SLOPE_BIAS = 0.11
 CODES = range(8)
 # a va reading outside this range is not a reading of this bias, V
 VA_RANGE = (0.0, 1.5)
