@@ -16,7 +16,7 @@ VENLA is a 2.4 GHz low-noise amplifier IP for the Bluetooth Low Energy receiver 
 
 | block | file | contents |
 |---|---|---|
-| venla_core | ip/venla_core.sp | MT, ST, the cascode Mcas, CTm under a replica of Mcas, CTs |
+| venla_core | ip/venla_core.sp, layout/venla_core.py | MT, ST, the cascode Mcas, CTm under a replica of Mcas, CTs; drawn with common-centroid fingers |
 | venla_trim | ip/venla_trim.sp | 3-bit PMOS current DAC with a base current, auxen switch |
 | venla_bias | ip/venla_bias.sp | vcas generator and the DAC bias vbp, both fed from vb |
 | venla_coil | ip/venla_coil.sp | lumped coil with Q = 10 at 2.44 GHz |
@@ -24,25 +24,27 @@ VENLA is a 2.4 GHz low-noise amplifier IP for the Bluetooth Low Energy receiver 
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from `signoff run signoff/venla.toml` over its five corners, and from `signoff run signoff/venla_crossings.toml` for the passive crossings. The small-signal figures hold at all eight trim codes. The two-tone figures are at code 4, because the trim procedure is not built yet.
+Figures tagged extracted come from `signoff run signoff/venla.toml` over its five corners with venla_core's extracted layout (capacitance only) and the other blocks as schematics; those tagged model come from the Volterra model in the same run. The small-signal figures hold at all eight trim codes, and the two-tone figures are at the code that the trim procedure picks (code 1 at tt).
 
-| figure | limit | result | where |
-|---|---|---|---|
-| S21 at 2.44 GHz | 11 to 17 dB | 12.6 to 14.8 dB | ss_hot to ff_cold |
-| S21 at the crossings | 11 to 17 dB | 13.1 to 15.0 dB | ff_cold with typical passives is highest |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -18.6 dB | tt |
-| NF, 2.40 to 2.48 GHz | at most 4.0 dB | 2.37 dB | ss_hot |
-| NF at tt (stretch) | at most 3.0 dB | 1.91 dB | tt |
-| IIP3, two tones, code 4 | at least -3 dBm | +2.9 dBm | tt |
-| IM3 slope, fit and both segments | 2.7 to 3.3 | 2.82 to 2.87 | tt |
-| IIP3 over the auxiliary transistor off (stretch) | at least 8 dB | 2.2 dB, unmet | tt |
-| power, iref included | at most 10 mW | 5.8 to 5.9 mW | tt |
-| Rollett K, 0.1 to 10 GHz | above 1 | 4.06 | ff_hot |
-| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.993 | ss_cold |
-| start-up bias error | at most 2 mV | 0.0005 mV | ss_cold, -20 C |
-| transient gain of a -35 dBm tone | 11 to 17 dB | 12.7 to 14.7 dB | all corners |
+| figure | limit | result | where | source |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | 11 to 17 dB | 12.3 to 13.9 dB | ss_hot lowest | extracted |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -13.3 dB | ff_hot | extracted |
+| NF, 2.40 to 2.48 GHz | at most 4.0 dB | 2.36 dB | ss_hot | extracted |
+| NF at tt (stretch) | at most 3.0 dB | 1.92 dB | tt | extracted |
+| IIP3 after trim, two tones | at least -3 dBm | +1.46 dBm | tt | extracted |
+| IM3 slope, fit and both segments | 2.7 to 3.3 | 2.77 to 2.85 | tt | extracted |
+| IIP3 after trim | at least -5 dBm | -1.75 to +4.60 dBm | ff_hot lowest | model |
+| model against two-tone | at most 2 dB | 0.07 dB | tt | both |
+| IIP3 over the auxiliary transistor off (stretch) | at least 8 dB | 0.49 dB, unmet | tt | extracted |
+| trim code in 30 mismatch samples | 1 to 6 | unmet: code 7 in 16, no code in 10 | tt | model |
+| power, iref included | at most 10 mW | 5.9 to 6.0 mW | tt | extracted |
+| Rollett K, 0.1 to 10 GHz | above 1 | 3.16 | ff_hot | extracted |
+| \|Δ\|, 0.1 to 10 GHz | below 1 | 0.993 | ss_cold | extracted |
+| start-up bias error | at most 2 mV | 0.016 mV | all corners | extracted |
+| transient gain of a -35 dBm tone | 11 to 17 dB | 12.4 to 13.8 dB | all corners | extracted |
 
-The Volterra model, the trim procedure and its mismatch run, the trim register, the layout and the planted faults are not built yet. They stand in signoff/pending with the rows that wait for them.
+venla_core passes DRC and LVS (`signoff run signoff/venla_core.toml`), and the three planted faults built so far are caught. The trim does not move IIP3 (0.33 dB over the eight codes at tt), and why is in doc/failures.rst. The trim register, the model's noise figure and the last make targets are not built yet; they and the unmet rows stand in signoff/pending.
 
 ![S-parameters and noise figure at tt](doc/venla_tt.png)
 
@@ -56,7 +58,12 @@ The sign-off tool `signoff` (installed here with the kit under PDK_ROOT and ngsp
 | `make test` | installs requirements.txt, runs pytest, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make headroom CORNER=ss_cold` | Vds - Vdsat of MT, ST, Mcas, CTm's cascode, the vcas generator and every DAC cell at codes 0 and 7 |
 | `make sizing` | gm/ID sweeps behind the core's sizes, g3 and g5 of ST at every corner |
+| `make layout` | draws venla_core into build/layout/venla_core.gds from the sizes in ip/venla_core.sp |
+| `make eight-codes CORNER=tt` | two-tone IIP3 and slopes of all eight codes beside the model and the trim's pick (about 30 minutes) |
+| `make model-cases` | the model against two-tone transients of the same configurations (about 25 minutes the first time) |
+| `python3 sizing/variants.py NAME` | a transconductor variant through the model, sparam and noise benches at tt |
 | `python3 doc/plots.py` | regenerates doc/venla_tt.png |
+| `make doc/venla_core_layout.png` | regenerates the layout plot |
 
 Python packages come from requirements.txt. CI runs `.ci/run`, which checks for ngspice, signoff and the kit and then calls `make test`.
 
