@@ -46,7 +46,7 @@ pending:
 
 # Vds - Vdsat of every device in the bias path at codes 0 and 7
 headroom: layout
-	signoff sim $(CONFIG) headroom --corner $(CORNER) > /dev/null
+	signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic > /dev/null
 	@grep -E '^(code|headroom_mv) ' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
 
 # gm/ID sweeps that give the core's sizes

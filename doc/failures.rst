@@ -49,7 +49,7 @@ With Ld at 3 nH and a 0.5 pF tank capacitor the gain peaked at 2.35 GHz, because
 Headroom at 1.08 V
 ------------------
 
-At ss_cold and ss_hot the vcas generator's 4 uA source falls into triode, vcas sits only 0.11 V under vdd, and MT keeps 111 mV of Vds - Vdsat where 4kT/q + 50 mV is 137 mV (``make headroom CORNER=ss_cold``). Mcas's Vgs at 5 mA and -20 C with its source at 0.4 V leaves no room for both aims. Every row still holds at those corners. Open.
+At ss_cold and ss_hot the vcas generator's 4 uA source falls into triode, vcas sits only 0.11 V under vdd, and MT keeps 123 mV of Vds - Vdsat at ss_cold where 4kT/q + 50 mV is 137 mV, and 150 mV at ss_hot against 173 mV (``make headroom``, after the benches' iref mirror was mended). Mcas's Vgs at 5 mA and -20 C with its source at 0.4 V leaves no room for both aims, and the model shows that raising x at tt costs IIP3 and the slopes (``python3 sizing/variants.py x_high``). Every row still holds at those corners. Open.
 
 DAC span from a g3 ratio
 ------------------------
