@@ -42,11 +42,12 @@ def main():
         print(f"{code:4d}  {fit.iip3_dbm:+9.2f} dBm  {fit.im3_slope:5.2f} {fit.im3_slope_lower:5.2f} {fit.im3_slope_upper:5.2f}"
               f"        {guess.iip3_dbm:+7.2f} dBm  {guess.im3_slope:5.2f} {guess.im3_slope_lower:5.2f} {guess.im3_slope_upper:5.2f}")
     qualified = [code for code in CODES
-                 if all(2.7 <= slope <= 3.3 for slope in (fits[code].im3_slope, fits[code].im3_slope_lower, fits[code].im3_slope_upper))]
+                 if all(trim.SLOPE_MIN <= slope <= trim.SLOPE_MAX
+                        for slope in (fits[code].im3_slope, fits[code].im3_slope_lower, fits[code].im3_slope_upper))]
     best = max(qualified or CODES, key=lambda code: fits[code].iip3_dbm)
     shortfall = fits[best].iip3_dbm - fits[pick].iip3_dbm
     verdict = "the best code" if pick == best else ("within 1 dB of the best" if shortfall <= 1.0 else "more than 1 dB under the best")
-    print(f"trim picks code {pick}; the best two-tone code{'' if qualified else ' (no code has all slopes in 2.7 to 3.3)'} is {best}; the pick is {verdict} ({shortfall:.2f} dB)")
+    print(f"trim picks code {pick}; the best two-tone code{'' if qualified else f' (no code has all slopes in {trim.SLOPE_MIN} to {trim.SLOPE_MAX})'} is {best}; the pick is {verdict} ({shortfall:.2f} dB)")
     for code in CODES:
         print(f"iip3_code{code}_dbm = {fits[code].iip3_dbm:.3f}")
     print(f"code = {pick}")
