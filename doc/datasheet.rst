@@ -107,9 +107,9 @@ tone gain, -35 dBm at 2.44 GHz           11 to 17 dB     12.4 (ss_hot) to 13.8 d
 trim code over 30 mismatch samples       1 to 6          unmet, see below             model
 =======================================  ==============  ===========================  ==========
 
-The least K lies at 2.51 GHz and the largest abs(Delta) at 0.1 GHz, the lowest frequency of the sweep, where both ports reflect. The model bench picks code 1 at tt, 5 at ss_cold, 4 at ss_hot, 6 at ff_cold and 7 at ff_hot, and one characterisation took 70 to 102 s inside that run.
+The least K lies at 2.51 GHz and the largest abs(Delta) at 0.1 GHz, the lowest frequency of the sweep, where both ports reflect. The model bench picks code 1 at tt, 5 at ss_cold, 4 at ss_hot, 6 at ff_cold and 7 at ff_hot, and one characterisation took 80 to 112 s inside the CI run. That whole run (``.ci/run`` on a fresh clone, 8 cores) took 21 minutes, 18 of them in the rows of signoff/venla.toml.
 
-Over the 30 mismatch samples at tt (trim_mc), the trim picked code 7 in 16 samples, 5 in 3 and 1 in 1, and in 10 no code had its slopes in the window. The samples spread IIP3 from about -0.8 to +1.4 dBm and the slopes from 2.1 to 2.95, because the third order depends so strongly on x against MT's saturation edge (doc/failures.rst). The row trim_range stays on signoff/pending.
+Over the 30 mismatch samples at tt (trim_mc), the trim picked code 7 in 16 samples, 5 in 3 and 1 in 1, and in 10 no code had its slopes in the window. ST's Vgs at code 4 averaged 359.2 mV with a sigma of 4.5 mV, and ST's current from the model's sweep matched the LNA's own within 0.017 % in every sample. The samples spread IIP3 from about -0.8 to +1.4 dBm and the slopes from 2.1 to 2.95, because the third order depends so strongly on x against MT's saturation edge (doc/failures.rst). The row trim_range stays on signoff/pending.
 
 The crossings (``signoff run signoff/venla_crossings.toml``, extracted core) keep S21 at 12.7 dB with slow transistors at 85 C and best-case passives, and 14.3 dB with fast transistors at -20 C and typical passives (``signoff sim signoff/venla_crossings.toml sparam``).
 
