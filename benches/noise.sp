@@ -27,5 +27,12 @@ while index < 8
   destroy all
   let index = index + 1
 end
+
+* every device's share at 2.44 GHz and code 4, for venla.noise
+alterparam code = 4
+reset
+noise v(rfout) vsource lin 1 2.44e9 2.44e9 1
+setplot noise1
+print all > noise_contributions.txt
 .endc
 .end
