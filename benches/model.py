@@ -8,6 +8,11 @@ the code from the va reading. It prints iip3_dbm once, at the picked code
 (the row iip3_model), and code; every code's prediction and every term go
 under other names. It exits non-zero when a simulation fails, and prints no
 iip3_dbm, with the reason, when no code qualifies.
+
+It also prints nf_db once, the noise figure of the effective-gm model
+(venla.nf) at the picked code, or at code 4, the register's reset code, when
+no code qualifies; no row holds it, it is a figure for the datasheet. Each
+term of it goes under nf_term_NAME_db, the figure that term would give alone.
 """
 
 import math
@@ -19,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from venla import characterise, model, trim  # noqa: E402
+from venla import characterise, model, nf, trim  # noqa: E402
 from venla.spice import SimulationError  # noqa: E402
 
 
@@ -70,6 +75,17 @@ def main() -> int:
     for line in lines:
         print(f"# {line}")
     print(f"characterise_s = {seconds:.1f}")
+
+    # the noise figure at the trim's code, or at the reset code 4 when none qualifies
+    try:
+        noise = nf.figure(c, 4 if code is None else code)
+    except model.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    why = "the trim's pick" if code is not None else "the reset code, as no code qualifies"
+    print(f"# nf_db at code {noise.code}, {why}")
+    print("\n".join(nf.lines(noise)))
+
     if code is None:
         print("model: no code qualifies, so no iip3_dbm", file=sys.stderr)
         return 0

@@ -27,6 +27,12 @@ the environment gives, and in that one session:
    (intrinsic, overlap and junction), from which venla.model integrates its
    terminal charges.
 
+For venla.nf, each operating point also records PSP's drain thermal noise
+density sid and g_m of one finger of MT, ST and Mcas (op_KEY_noise.txt),
+and the run with the source driven also writes v(rfin) and v(in), the
+nodes on either side of Lg (ac_KEY_src_input.txt). These are written to
+files of their own, so every other output stays as it was.
+
 The fit's coordinates are the measured node voltages (venla.model fits them),
 so a hold's small series drop does not enter.
 
@@ -64,6 +70,8 @@ NODES = {
     "vcas": "xdut.vcas",
     "va": "xdut.va",
 }
+# the node behind Lg, for venla.nf (rfin, the node before it, is the bench's)
+NODE_IN = "xdut.in"
 # The core's transistors are found in its netlist as signoff serves it, so
 # the schematic (one instance a device) and the extracted layout (one
 # instance a finger, some drawn with drain and source swapped) read alike.
@@ -106,6 +114,17 @@ def representatives(fingers: dict) -> dict:
     return chosen
 
 
+def noise_probe_lines(fingers: dict) -> tuple[str, str]:
+    """Control lines that copy sid and g_m of one finger of each device into
+    vectors, and the names of those vectors, for venla.nf."""
+    lines, names = [], []
+    for branch, (probe, _) in representatives(fingers).items():
+        for quantity in NOISE_PROBES:
+            lines.append(f"let nf_{quantity}_{branch} = {probe}[{quantity}]")
+            names.append(f"nf_{quantity}_{branch}")
+    return "\n".join(lines), " ".join(names)
+
+
 def st_current_lines(fingers: dict) -> str:
     """Control lines that sum ST's fingers' drain currents into st_current."""
     lines = ["let st_current = 0"]
@@ -113,6 +132,8 @@ def st_current_lines(fingers: dict) -> str:
     return "\n".join(lines)
 
 
+# PSP's drain thermal noise density (A^2/Hz) and g_m, read at each operating point
+NOISE_PROBES = ("sid", "gm")
 # PSP's capacitances: intrinsic cXY (-dQX/dVY, cXX = dQX/dVX), overlap, junction
 CAPACITANCES = ("cgg", "cgd", "cgb", "cdd", "cdg", "cdb", "csg", "csd", "csb", "cgsol", "cgdol", "cjs", "cjd")
 # nodes that take a test current in the AC runs
@@ -173,6 +194,7 @@ def deck(case: dict, folder: Path) -> str:
     kmax = ks[-1]
     fingers = core_fingers(Path(os.environ["SIGNOFF_NETLIST"]))
     devices = representatives(fingers)
+    noise_lines, noise_vectors = noise_probe_lines(fingers)
 
     points = []
     for point in case["points"]:
@@ -189,6 +211,8 @@ def deck(case: dict, folder: Path) -> str:
         lines += [
             st_current_lines(fingers),
             f"wrdata {folder}/op_{key}.txt {nodes} st_current",
+            noise_lines,
+            f"wrdata {folder}/op_{key}_noise.txt {noise_vectors}",
             f"let g = v({NODES['ga']})",
             "if g < $ga_min\n  set ga_min = \"$&g\"\nend",
             "if g > $ga_max\n  set ga_max = \"$&g\"\nend",
@@ -199,8 +223,10 @@ def deck(case: dict, folder: Path) -> str:
             lines += [
                 f"ac lin {kmax + 1} 0 {kmax * FD}",
                 f"wrdata {folder}/ac_{key}_{excitation}.txt {nodes} {output}",
-                "destroy all",
             ]
+            if excitation == "src":
+                lines.append(f"wrdata {folder}/ac_{key}_src_input.txt v(rfin) v({NODE_IN})")
+            lines.append("destroy all")
         points.append("\n".join(lines))
 
     def sweep_columns(branch):
@@ -340,6 +366,18 @@ def _transfers(folder: Path, key: int, excitation: str, outputs: list[str]) -> d
     return result
 
 
+def _noise(folder: Path, key: int) -> dict:
+    """The records of one point for venla.nf: sid and g_m of one finger of each
+    device, and v(rfin), v(in) per volt of emf on the grid."""
+    names, rows = _table(folder / f"op_{key}_noise.txt")
+    values = dict(zip(names[1:], rows[0][1:]))
+    record = {quantity: {branch: values[f"nf_{quantity}_{branch}"] for branch in BRANCHES}
+              for quantity in NOISE_PROBES}
+    raw = _transfers(folder, key, "src_input", ["v(rfin)", f"v({NODE_IN})"])
+    record["input"] = {"rfin": raw["v(rfin)"], "in": raw[f"v({NODE_IN})"]}
+    return record
+
+
 def _sweep(path: Path, probe: str, count: int) -> dict:
     """A device's sweep, its one finger's capacitances scaled to all its fingers."""
     names, rows = _table(path)
@@ -409,7 +447,8 @@ def run(folder: Path, **case) -> Path:
         for excitation in EXCITATIONS:
             raw = _transfers(folder, key, excitation, signals)
             transfers[excitation] = {name: raw[signal] for name, signal in zip(names, signals)}
-        points.append({**point, "op": _op(folder / f"op_{key}.txt"), "transfers": transfers})
+        points.append({**point, "op": _op(folder / f"op_{key}.txt"), "transfers": transfers,
+                       "nf": _noise(folder, key)})
 
     reading = folder / READING
     reading.write_text("".join(f"{p['key']} {p['op']['va']:.6f}\n"
