@@ -103,3 +103,13 @@ Bench iref mirror
 -----------------
 
 The benches' iref mirror (8 um, 1 um long) left saturation at 1.08 V with vb near 0.8 V and gave 83 uA in place of 100 uA at ss_cold, so MT ran about 17 % low at the slow corners. It is now 32 um wide.
+
+Chip-level density in the register's DRC
+-----------------------------------------
+
+The first run of venla_trimreg through the stock flow (``signoff sim signoff/venla.toml flow``) left 13 markers in the flow's KLayout DRC, all from the deck's global density rules and its coverage rules over 800 um windows of the chip. The block is 140 um square, so it can't meet them alone, and metal fill could not reach the 35 % minimum either, because the flow has no Activ or poly fill. Metal fill was turned off, and the flow bench prints these markers apart as chip_density_drc (15 in the run with fill off), out of the count that flow_violations judges. The chip's fill meets them around the block. Routing, antenna and every other rule of the deck count in violations.
+
+Noise figure of the model
+-------------------------
+
+The model's NF (venla/nf.py) read 1.98 dB at tt and 2.45 dB at ss_hot against the noise bench's 1.92 and 2.34 dB (model and noise benches, extracted core). The total agrees partly because two errors cancel. MT's term reads 0.73 dB against the bench's 0.56 dB, because the series loop of Lg, the gate node and Ls treats the gate node as one capacitance, while each Cgd ends on x, which swings about 1.26 times vgs, and Cgb and the wiring go to ground. A scratch AC run at tt, code 4 showed that a voltage at Ls reaches the output 0.75 times as strongly as one at Lg, where the loop says 1. The cascode's term reads 0.12 dB against 0.27 dB, because the model's C_x holds only the devices' 0.78 pF at x and leaves out the path through Cgd into the gate node. A shunt capacitance of about 207 fF on the gate node fixed the Ls term but raised MT's to 0.83 dB, and adding the Cgd path to x moved the total further from the bench, so the expression stays in its plain form. The model's NF is a design estimate, and the noise bench is the figure that the rows judge.
