@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := sparam noise stability tone power startup model twotone
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes layout model-cases
+.PHONY: sim test pytest signoff pending headroom sizing setup eight-codes layout model-cases half-step crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -56,6 +56,33 @@ sizing:
 # two-tone IIP3 of all eight codes beside the model and the trim's pick, outside CI
 eight-codes: setup layout
 	signoff sim $(CONFIG) eight_codes --corner $(CORNER)
+
+# the trimmed code's two-tone IM3 at the bench's step and at half of it,
+# outside CI (about 30 minutes on 3 cores at tt)
+HALF_STEP := build/half_step
+half-step: setup layout
+	signoff sim $(CONFIG) half_step --corner $(CORNER) --out $(HALF_STEP)
+	@grep -E '^(picked code|twotone_|code [0-9],|level |  *[+-][0-9]+ dBm|im3_|iip3_|floor_|half step|code =)' $(HALF_STEP)/spec/half_step/$(CORNER)/command.log
+
+# the shortest bench of each block at the crossings of the specification's
+# ranges, outside CI: slow and cold (ss_cold, 1.08 V, -20 C), and fast and hot
+# at 1.08 V. headroom has no row and probes the schematic core's device names.
+CROSSINGS := ss_cold ff_hot:vdd=1.08
+CROSSING_BENCHES := venla:sparam venla:power venla:startup venla:headroom venla_core:core_dc
+crossings: setup layout
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; at=; \
+	  case $$crossing in *:*) at="--at $${crossing#*:}";; esac; \
+	  for run in $(CROSSING_BENCHES); do \
+	    config=$${run%%:*}; bench=$${run#*:}; out=build/crossings/$$corner.$$bench; \
+	    schematic=; [ $$bench = headroom ] && schematic=--schematic; \
+	    echo "== $$bench ($$config) at $$corner $$at $$schematic"; \
+	    signoff sim signoff/$$config.toml $$bench --corner $$corner $$at $$schematic --out $$out || status=1; \
+	    [ $$bench = headroom ] && grep -hE '^(code|headroom_mv) ' $$out/spec/headroom/*/run.log; \
+	  done; \
+	done; \
+	exit $$status
 
 # the Volterra model beside two-tone transients of the same configurations,
 # outside CI (a first run takes about 25 minutes on 3 cores)
