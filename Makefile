@@ -54,8 +54,15 @@ sizing:
 	cd sizing && $(PYTHON) size_venla.py
 
 # two-tone IIP3 of all eight codes beside the model and the trim's pick, outside CI
+# its table goes to doc/records for the datasheet's plot
 eight-codes: setup layout
-	signoff sim $(CONFIG) eight_codes --corner $(CORNER)
+	signoff sim $(CONFIG) eight_codes --corner $(CORNER) --out build/eight_codes_$(CORNER)
+	@mkdir -p doc/records
+	cp build/eight_codes_$(CORNER)/spec/eight_codes/$(CORNER)/eight_codes.csv doc/records/eight_codes_$(CORNER).csv
+
+# the datasheet's plot of IIP3 against code, from the records above
+doc/venla_codes.png: doc/plot_codes.py $(wildcard doc/records/eight_codes_*.csv)
+	$(PYTHON) doc/plot_codes.py
 
 # the trimmed code's two-tone IM3 at the bench's step and at half of it,
 # outside CI (about 30 minutes on 3 cores at tt)
