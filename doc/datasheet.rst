@@ -1,7 +1,7 @@
 VENLA datasheet
 ===============
 
-VENLA is a single-ended 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on IHP SG13G2 sg13_lv devices. An inductively degenerated common-source stage drives a cascode into an LC load, and a capacitive tap matches the load to 50 ohm. The transconductor is a self-biased MGTR pair: MT carries 5 mA in strong inversion, and ST, twice as wide, carries 10 to 80 uA set by a 3-bit trim code. The core (MT, ST, the cascode and both control transistors) is drawn, and every figure of the LNA below comes from its extracted netlist (capacitance only), with the bias, the trim DAC and the pads as schematics. Figures tagged model come from the Volterra model.
+VENLA is a single-ended 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on IHP SG13G2 sg13_lv devices. An inductively degenerated common-source stage drives a cascode into an LC load, and a capacitive tap matches the load to 50 ohm. The transconductor is a self-biased MGTR pair: MT carries 5 mA in strong inversion, and ST, twice as wide, carries 10 to 80 uA set by a 3-bit trim code. The core (MT, ST, the cascode and both control transistors) is drawn, and every figure of the LNA below comes from its extracted netlist (capacitance only), with the bias, the trim DAC and the pads as schematics. Figures tagged model come from the Volterra model. A small register, venla_trimreg, holds the trim code for the receiver's controller and goes through the kit's standard-cell flow.
 
 Pins
 ----
@@ -24,14 +24,71 @@ iref enters at the top of a stack of CTm (one 1.6 um finger of MT) under a 1/50 
 
 The input resonates Lg (7.0 nH) and Ls (0.8 nH) with the gate capacitance of MT and ST and a 0.22 pF MIM capacitor from the input to s, which sets the real part to 50 ohm. The load is Ld (3.72 nH) with Mcas's drain capacitance, the drawn core's wiring on dr and the tap C1 and C2. No fixed tank capacitor is fitted.
 
+Trim register
+-------------
+
+venla_trimreg (rtl/venla_trimreg.sv) holds the code t2 t1 t0 and auxen that drive venla_trim. The controller presents a new code on t_in and auxen_in and raises load for one clock, and all four bits change on that one rising edge. The DAC's switches are driven straight from the flip-flops, so the binary DAC never passes through a stray code on its way. Reset gives code 4 with auxen high, so ST is biased before the controller writes its trimmed code. rst_n clears the register at once, and its release goes through a two-stage synchroniser, so loads count again from the third rising edge after rst_n rises.
+
+=========  =========  =====  =============================================
+port       direction  width  description
+=========  =========  =====  =============================================
+clk        input      1      controller's clock, closed at 100 MHz
+rst_n      input      1      active low, asserted asynchronously
+load       input      1      strobe, takes t_in and auxen_in on the rising edge
+t_in       input      3      new trim code
+auxen_in   input      1      new auxiliary enable
+t          output     3      trim code to venla_trim (t2 t1 t0), reset value 4
+auxen      output     1      auxiliary enable to venla_trim, reset value 1
+=========  =========  =====  =============================================
+
+The bench ``rtl`` (benches/rtl.py) runs two Icarus benches. tests/rtl/tb_venla_trimreg.sv compares the register with a cycle model over directed loads (every code with auxen both ways, strobes on back-to-back cycles, reset asserted in the middle of a load, a reset shorter than a cycle) and 6000 cycles of loads and resets from a fixed seed, and prints the count of mismatches. tests/rtl/tb_venla_trimreg_reset.sv starts from power-up with every input unknown, once with the clock stopped and once with it running, and counts every output bit that is X or Z during and after reset. A missing tool, a compile error or warning, or an output line that the script does not know fails the bench.
+
+The bench ``flow`` (benches/flow.py) runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/venla_trimreg/config.mk) from the RTL to the routed GDS and the flow's KLayout DRC, with CORNERS = slow fast (1.08 V at 125 C, 1.32 V at -40 C), a 5 % early and late derate in the SDC, and the platform's track pitches and clock-tree limits. It prints the detailed router's DRC count, nets with antenna violations and the deck's markers as violations, and each corner's worst setup and hold slack, and fails when a report is missing or does not parse. The deck's global density and 800 um window rules are printed apart as chip_density_drc, because a 140 um block can't meet them alone and the chip's fill meets them (doc/failures.rst). The flow's own ``make lvs`` fails as installed and is not run; the Icarus benches check the logic.
+
 Changes from the reference design
 ---------------------------------
 
 The reference design (Abbasi, Sulaiman and Teymourzadeh, "High linear low noise amplifier based on self-biasing multiple gated transistors", Section II) is a PMOS MGTR cascode at 2 V in 90 nm CMOS. VENLA differs as follows.
 
-- Supply: 1.2 V. The control transistors in the sources of the reference leave the auxiliary transistor no drain headroom here, so they are diode-connected replicas with their sources at vss, feeding the gates through 30 kOhm.
-- Polarity and ratio: both transistors are NMOS, because the NMOS gives more fT for the current. ST is 160 um against MT's 80 um, at 0.2 to 1.6 % of MT's current.
-- Body connections: the kit's lv NMOS sits in the common p-substrate, so CTm and CTs have their bodies at vss. With their sources at vss too, the body effect that the reference used to set its control resistance does nothing here, and the trim current takes its place.
+- Supply: 2 V in the reference, 1.2 V here (1.08 to 1.32 V). The reference's control transistors sit in the sources of MT and ST as triode resistors. At 1.2 V a resistor large enough to set ST's bias leaves ST no drain headroom, feeds ST's own second-order current back at the 80 MHz difference frequency, and with its gate at vdd has almost no overdrive at 1.08 V and -20 C. So CTm and CTs are diode-connected replicas with their sources at vss, beside the devices they control, and feed the gates through 30 kOhm. Neither gate node carries DC current, so a large signal's rectified current can't shift either bias.
+- Polarity: the reference's pair is PMOS, and VENLA's is NMOS, because the NMOS gives more fT for the same current and fits the NMOS degenerated cascode in 1.2 V.
+- Ratio: ST is 160 um wide (80 fingers of 2 um) against MT's 80 um (50 fingers of 1.6 um), both 0.13 um long, and ST carries 10 to 80 uA against MT's 5 mA, 0.2 to 1.6 % of it. At that density ST sits on the rising flank of its own g3, so the code still moves ST's g3. The ratio came from gm/ID tables at 1.2 V (``make sizing``).
+- Body connections: the kit's lv NMOS sits in the common p-substrate unless an isolated p-well is drawn, and none is, so CTm and CTs have their bodies at vss. The reference tied the body of ST's control transistor to the low rail to raise its resistance through the body effect. With the sources of CTm and CTs at vss as well, the body connection changes nothing here, and the DAC's trim current takes that role.
+
+Noise
+-----
+
+The noise bench keeps the IEEE definition at every corner. The source and load resistors are noiseless, and the source's 4kT0R at 290 K enters the formula, so a hot corner does not flatter the result. The model's NF (venla/nf.py) follows the reference's effective-gm expression (equations 8 to 11) with the effective gm of the inductively degenerated stage, fT,eff of the whole gate node as the AC run shows it behind Lg, the pad as a shunt across the source, the coils' losses, Rm, Ra, the cascode and the load, and gamma read from the kit's own drain noise of each device (0.83 for MT, 0.60 for ST and 0.87 for Mcas at tt). Both columns below come from the CI run of ``signoff run signoff/venla.toml`` on the final sources, at the code that the trim picks at each corner; the bench's figure is its worst over 2.40 to 2.48 GHz at that code.
+
+=======  ====  ===================  ===================
+corner   code  model NF (model)     noise bench (extracted)
+=======  ====  ===================  ===================
+tt       1     1.98 dB              1.92 dB
+ss_cold  5     1.74 dB              1.67 dB
+ss_hot   4     2.45 dB              2.34 dB
+ff_cold  6     1.59 dB              1.60 dB
+ff_hot   7     2.20 dB              2.20 dB
+=======  ====  ===================  ===================
+
+The model reads 0.11 dB high at most. Its terms are less close than its total, because MT's term reads high and the cascode's low (doc/failures.rst, "Noise figure of the model"). The noise bench prints every device's share once, at tt, at code 4 and 2.44 GHz (venla/noise.py). Each figure is the NF that the item would give alone, beside the budget of the architecture and the model's term at the trim's code 1 in the same run.
+
+===================================  ======  =====================  ==============
+item                                 budget  noise bench, code 4    model, code 1
+===================================  ======  =====================  ==============
+MT, from fT,eff of the gate node     1.4 dB  0.56 dB (extracted)    0.75 dB
+Lg                                   0.9 dB  0.94 dB (extracted)    0.94 dB
+ST                                   0.2 dB  0.02 dB (extracted)    0.01 dB
+Ls, Rm, Ra, control transistors      0.2 dB  0.15 dB (extracted)    0.20 dB
+cascode and load                     0.3 dB  0.38 dB (extracted)    0.27 dB
+input pad                            none    0.15 dB (extracted)    0.15 dB
+total                                2.6 dB  1.89 dB (extracted)    1.98 dB
+===================================  ======  =====================  ==============
+
+Lg's loss is the largest single item, at 44 % of the excess noise, and MT comes second at 25 %. The control transistors add nothing measurable at 2.44 GHz, because Cvb and Cva hold their gates and Rm and Ra isolate them. The bias, the DAC and the bench's iref mirror add under 0.001 dB.
+
+.. image:: venla_tt.png
+
+The plot comes from ``python3 doc/plots.py`` (broadband benches at tt, code 4, extracted core).
 
 Model and trim
 --------------
@@ -73,7 +130,41 @@ code  two-tone     slopes (fit, segments)  model        model slopes
 7     +1.61 dBm    2.72, 2.80, 2.64        +1.61 dBm    2.80, 2.86, 2.75
 ====  ===========  ======================  ===========  ====================
 
-The codes move IIP3 by 0.33 dB, so the trim is no lever. From code 3 up, the segment from -35 to -32 dBm lies under 2.7. The eight-code record at ss_cold and ff_hot has not been run.
+The codes move IIP3 by 0.33 dB, so the trim is no lever. From code 3 up, the segment from -35 to -32 dBm lies under 2.7.
+
+.. image:: venla_codes.png
+
+The plot comes from ``make doc/venla_codes.png`` (doc/plot_codes.py), which reads the table that ``make eight-codes`` writes to doc/records. The record at tt was made by ``signoff sim signoff/venla.toml eight_codes --corner tt`` (the target's command, with another output folder) in 28 minutes on 6 cores. The eight-code record has been run at tt only.
+
+Half-step check
+---------------
+
+``make half-step`` (extracted core, tt) reran the trimmed code, 1, at the two-tone bench's 1 ps step and at 0.5 ps. IM3 moved by 0.006 dB at most, against the 0.3 dB that the two-tone bench allows, and IIP3 read +1.461 and +1.462 dBm with a slope of 2.808 and 2.807. The floor lay 130.1 dB under the tones at both steps. The run took 29 minutes on 3 cores.
+
+=======  ==============================  ==============================
+level    lower IM3, 1 ps / 0.5 ps        upper IM3, 1 ps / 0.5 ps
+=======  ==============================  ==============================
+-38 dBm  -104.858 / -104.859 dBm         -103.032 / -103.025 dBm
+-35 dBm  -96.747 / -96.745 dBm           -94.481 / -94.482 dBm
+-32 dBm  -89.773 / -89.770 dBm           -86.184 / -86.186 dBm
+=======  ==============================  ==============================
+
+Range crossings
+---------------
+
+``make crossings`` ran the shortest bench of each block at slow and cold (ss_cold, 1.08 V, -20 C) and at fast and hot at 1.08 V (ff_hot with vdd at 1.08 V), with the extracted core. The LNA's shortest row bench is sparam, the core's is core_dc, the bias is judged by startup and the DAC by power, which steps all eight codes. Every row held at both crossings.
+
+=================================  ==================  ==================
+figure                             ss_cold             ff_hot at 1.08 V
+=================================  ==================  ==================
+S21 at 2.44 GHz                    13.46 to 13.58 dB   12.79 to 12.96 dB
+S11 worst over the band            -17.6 dB            -13.7 dB
+power                              5.08 to 5.13 mW     5.36 to 5.45 mW
+start-up bias error, -20 / 85 C    0.0002 / 0.0005 mV  0.0005 / 0.020 mV
+MT current (core_dc)               4.73 mA             4.99 mA
+=================================  ==================  ==================
+
+The same target runs the headroom deck on the schematic core (it probes devices by their schematic names). MT keeps 123.5 mV of Vds - Vdsat at ss_cold against its 137 mV margin, and 164 mV at ff_hot and 1.08 V against 174 mV, which stays on signoff/pending with the rest of finding 15. The vcas generator's feed falls 32 mV into triode at ss_cold. The passives-against-transistors crossings are in signoff/venla_crossings.toml and run in CI (below).
 
 Layout
 ------
@@ -82,10 +173,24 @@ venla_core is drawn by ``layout/venla_core.py`` (gdstk), which takes every size 
 
 .. image:: venla_core_layout.png
 
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project, and each was caught in the CI run above.
+
+====================  ============================================  ===========================================
+fault                 slip                                          caught by
+====================  ============================================  ===========================================
+margin_typed_long     vcas margin resistor typed 115 um, not 11.5   iip3_model: no code's predicted slopes lie in the window, so the model prints no IIP3 at any corner
+cm_typed_small        Cm typed 5.8 um square, not 58 um             s21: 4.5 to 7.5 dB
+vb_via_missing        Via3 from the vb port to its strap left out   LVS of venla_core: vb lacks CTm
+reset_code_reversed   reset code written 3'b001, code 4 reversed    logic_bench: 1549 mismatches against the model
+====================  ============================================  ===========================================
+
 Results
 -------
 
-Run: ``signoff run signoff/venla.toml`` (corners tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core unless tagged model. The small-signal rows hold at all eight codes; the two-tone rows are at the code the trim picks at tt (code 1).
+Run: ``signoff run signoff/venla.toml`` inside ``.ci/run`` on a fresh clone (corners tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core unless tagged model or logic. The small-signal rows hold at all eight codes, and the two-tone rows are at the code the trim picks at tt (code 1). The register's rows come from its benches, which have no process corner, and from the flow's own slow and fast corners.
 
 =======================================  ==============  ===========================  ==========
 figure                                   limit           result                       source
@@ -105,18 +210,18 @@ abs(Delta), 0.1 to 10 GHz                1               0.993 largest (ss_cold)
 start-up bias error                      2 mV            0.016 mV largest             extracted
 tone gain, -35 dBm at 2.44 GHz           11 to 17 dB     12.4 (ss_hot) to 13.8 dB     extracted
 trim code over 30 mismatch samples       1 to 6          unmet, see below             model
+model NF, every corner                   none            1.59 (ff_cold) to 2.45 dB    model
+register against its model               0 failures      0 of 15720 checks            logic
+register outputs unknown after reset     0               0 of 96 samples              logic
+register's routing and DRC violations    0               0                            flow
+register's setup slack, slow and fast    0 ns            +3.30 and +4.19 ns           flow
+register's hold slack, slow and fast     0 ns            +0.25 and +0.08 ns           flow
 =======================================  ==============  ===========================  ==========
 
-The least K lies at 2.51 GHz and the largest abs(Delta) at 0.1 GHz, the lowest frequency of the sweep, where both ports reflect. The model bench picks code 1 at tt, 5 at ss_cold, 4 at ss_hot, 6 at ff_cold and 7 at ff_hot, and one characterisation took 80 to 112 s inside the CI run. That whole run (``.ci/run`` on a fresh clone, 8 cores) took 21 minutes, 18 of them in the rows of signoff/venla.toml.
+The least K lies at 2.51 GHz and the largest abs(Delta) at 0.1 GHz, the lowest frequency of the sweep, where both ports reflect. The model bench picks code 1 at tt, 5 at ss_cold, 4 at ss_hot, 6 at ff_cold and 7 at ff_hot, and one characterisation took 62 to 88 s inside the CI run. That whole run (``.ci/run`` on a fresh clone, 8 cores) took 19 minutes: 15 in the rows of signoff/venla.toml, 3 in its three planted faults (the layout fault runs in signoff/venla_core.toml). The rtl bench took under a second and the flow bench 51 s.
 
 Over the 30 mismatch samples at tt (trim_mc), the trim picked code 7 in 16 samples, 5 in 3 and 1 in 1, and in 10 no code had its slopes in the window. ST's Vgs at code 4 averaged 359.2 mV with a sigma of 4.5 mV, and ST's current from the model's sweep matched the LNA's own within 0.017 % in every sample. The samples spread IIP3 from about -0.8 to +1.4 dBm and the slopes from 2.1 to 2.95, because the third order depends so strongly on x against MT's saturation edge (doc/failures.rst). The row trim_range stays on signoff/pending.
 
 The crossings (``signoff run signoff/venla_crossings.toml``, extracted core) keep S21 at 12.7 dB with slow transistors at 85 C and best-case passives, and 14.3 dB with fast transistors at -20 C and typical passives (``signoff sim signoff/venla_crossings.toml sparam``).
 
-The two-tone bench drives 2.40 and 2.48 GHz at -38, -35 and -32 dBm a tone at the trimmed code, and with auxen low at -35 and -32 dBm. It records two 12.5 ns beat periods after 30 ns on a 1 ps grid with trapezoidal integration; its floor lay 130 dB under the tones. On the extracted core a time step took 6.6 ms alone and about 14 ms inside the whole run, where each transient took about 13 minutes.
-
-The noise figure keeps the IEEE definition at every corner. The source and load resistors are noiseless, and the source's 4kT0R at 290 K enters the formula, so a hot corner does not flatter the result.
-
-.. image:: venla_tt.png
-
-The plot comes from ``python3 doc/plots.py`` (broadband benches at tt, code 4, extracted core).
+The two-tone bench drives 2.40 and 2.48 GHz at -38, -35 and -32 dBm a tone at the trimmed code, and with auxen low at -35 and -32 dBm. It records two 12.5 ns beat periods after 30 ns on a 1 ps grid with trapezoidal integration; its floor lay 130 dB under the tones. On the extracted core a time step took 6.6 ms alone and about 11 ms inside the whole run, where each transient took 10 to 11 minutes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan, and 19 to 23 from a review of the first circuit. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "not yet" means it waits for a part on signoff/pending.
+The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan, and 19 to 23 from a review of the first circuit. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "open" means the finding is unmet after three recorded attempts and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Floor at least 115 dB under the tones, 25 dB margin at each level, step measured first.
      - pytest cases (in-phase floor 15 dB under IM3, IM3 14 dB over a floor, both refused); twotone prints the floor (125.8 dB at tt); half-step make target
-     - built except the half-step target
+     - built: make half-step at tt moved IM3 by 0.006 dB at most between 1 ps and 0.5 ps
    * - 6
      - The cascode node's own IM3 was missing from the model.
      - high
@@ -54,7 +54,7 @@ The plan went through a design review that worked concrete cases through it, and
      - medium
      - NF from fT,eff of the whole gate node, sizes from the gm/ID scripts.
      - noise bench at every corner and code (2.37 dB worst, ss_hot); per-device contributions printed once
-     - noise built, contributions not yet
+     - built: noise bench at every corner, contributions at tt (MT 0.56 dB, Lg 0.94 dB alone); model nf_db beside it at every corner
    * - 8
      - No pad in the benches hid about 0.2 pF on each RF pin.
      - medium
@@ -84,7 +84,7 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Control transistors fed by currents, so ST's bias is a current density.
      - trim_mc; the model bench's code at every corner; the range crossings
-     - built: trim_mc at tt, model bench at every corner; range crossings not yet run
+     - built: trim_mc at tt, model bench at every corner; make crossings met every row at ss_cold and at ff_hot with vdd at 1.08 V
    * - 13
      - At the g3 peak the codes move ST's g3 by 3 %, far less than the corner spread.
      - high
@@ -102,7 +102,7 @@ The plan went through a design review that worked concrete cases through it, and
      - medium
      - Mcas at gm/ID near 14, x made to follow MT's Vdsat plus 4kT/q + 50 mV.
      - ``make headroom`` at ss_cold, ss_hot and ff_hot
-     - open: at 1.08 V vcas sits 0.11 V under vdd and MT keeps 111 mV of the 137 mV it needs at ss_cold (see failures)
+     - open: at 1.08 V the vcas generator's feed falls into triode at ss_cold, and MT keeps 123 mV of the 137 mV it needs at ss_cold and 164 mV of 174 mV at ff_hot with vdd at 1.08 V (make headroom, make crossings; see failures)
    * - 16
      - NF read low when hot, because the source resistor ran at the corner temperature: 4.0 dB printed at 85 C was 4.57 dB for a 290 K source.
      - medium

@@ -21,10 +21,11 @@ VENLA is a 2.4 GHz low-noise amplifier IP for the Bluetooth Low Energy receiver 
 | venla_bias | ip/venla_bias.sp | vcas generator and the DAC bias vbp, both fed from vb |
 | venla_coil | ip/venla_coil.sp | lumped coil with Q = 10 at 2.44 GHz |
 | venla | ip/venla.sp | the top: coils, match, tap, decoupling |
+| venla_trimreg | rtl/venla_trimreg.sv, flow/venla_trimreg | register for t2 t1 t0 and auxen, reset to code 4 with auxen high; the kit's stock OpenROAD flow |
 
 ## Results
 
-Figures tagged extracted come from `signoff run signoff/venla.toml` over its five corners with venla_core's extracted layout (capacitance only) and the other blocks as schematics; those tagged model come from the Volterra model in the same run. The small-signal figures hold at all eight trim codes, and the two-tone figures are at the code that the trim procedure picks (code 1 at tt).
+Figures tagged extracted come from `signoff run signoff/venla.toml`, run by `.ci/run` on a fresh clone, over its five corners with venla_core's extracted layout (capacitance only) and the other blocks as schematics. Those tagged model come from the Volterra model in the same run, those tagged logic from the register's Icarus benches, and those tagged flow from its OpenROAD flow. The small-signal figures hold at all eight trim codes, and the two-tone figures are at the code that the trim procedure picks (code 1 at tt).
 
 | figure | limit | result | where | source |
 |---|---|---|---|---|
@@ -43,10 +44,17 @@ Figures tagged extracted come from `signoff run signoff/venla.toml` over its fiv
 | \|Δ\|, 0.1 to 10 GHz | below 1 | 0.993 | ss_cold | extracted |
 | start-up bias error | at most 2 mV | 0.016 mV | all corners | extracted |
 | transient gain of a -35 dBm tone | 11 to 17 dB | 12.4 to 13.8 dB | all corners | extracted |
+| NF from the effective-gm expression | none | 1.59 to 2.45 dB | ss_hot highest | model |
+| trim register against its model | 0 failures | 0 of 15720 checks | | logic |
+| register outputs unknown after reset | 0 | 0 | | logic |
+| register's routing and DRC violations | 0 | 0 | | flow |
+| register's worst setup and hold slack, 5 % derate | at least 0 ns | +3.30 ns setup, +0.08 ns hold | slow, fast | flow |
 
-venla_core passes DRC and LVS (`signoff run signoff/venla_core.toml`), and the three planted faults built so far are caught. The trim does not move IIP3 (0.33 dB over the eight codes at tt), and why is in doc/failures.rst. The trim register, the model's noise figure and the last make targets are not built yet; they and the unmet rows stand in signoff/pending.
+venla_core passes DRC and LVS (`signoff run signoff/venla_core.toml`), and all four planted faults (two in circuits, one in the layout, one in the register) are caught. The trim does not move IIP3 (0.33 dB over the eight codes at tt), and why is in doc/failures.rst. signoff/pending lists what stays unmet after three recorded attempts: the trim code's range over mismatch, the IIP3 gain of the MGTR pair (a stretch row), the trim as a lever, and MT's headroom at 1.08 V.
 
 ![S-parameters and noise figure at tt](doc/venla_tt.png)
+
+![IIP3 against trim code at tt, two-tone and model](doc/venla_codes.png)
 
 ## Using it
 
@@ -60,11 +68,16 @@ The sign-off tool `signoff` (installed here with the kit under PDK_ROOT and ngsp
 | `make sizing` | gm/ID sweeps behind the core's sizes, g3 and g5 of ST at every corner |
 | `make layout` | draws venla_core into build/layout/venla_core.gds from the sizes in ip/venla_core.sp |
 | `make eight-codes CORNER=tt` | two-tone IIP3 and slopes of all eight codes beside the model and the trim's pick (about 30 minutes) |
+| `make half-step CORNER=tt` | the trimmed code's two-tone IM3 at the bench's step and at half of it (about 30 minutes) |
+| `make crossings` | the shortest bench of each block at ss_cold and at ff_hot with vdd at 1.08 V |
+| `signoff sim signoff/venla.toml rtl` | the register's Icarus benches against its model and from power-up |
+| `signoff sim signoff/venla.toml flow` | the register through the kit's OpenROAD flow (about a minute); needs FLOW_HOME |
+| `make doc/venla_codes.png` | the plot of IIP3 against code from the records that `make eight-codes` writes |
 | `make model-cases` | the model against two-tone transients of the same configurations (about 25 minutes the first time) |
 | `python3 sizing/variants.py NAME` | a transconductor variant through the model, sparam and noise benches at tt |
 | `python3 doc/plots.py` | regenerates doc/venla_tt.png |
 | `make doc/venla_core_layout.png` | regenerates the layout plot |
 
-Python packages come from requirements.txt. CI runs `.ci/run`, which checks for ngspice, signoff and the kit and then calls `make test`.
+Python packages come from requirements.txt. CI runs `.ci/run`, which checks for ngspice, signoff, Icarus, OpenROAD, Yosys, KLayout, the kit and the OpenROAD flow, and then calls `make test`.
 
 More detail is in doc/datasheet.rst, doc/design_review.rst and doc/failures.rst.
