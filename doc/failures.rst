@@ -51,7 +51,7 @@ Headroom at 1.08 V
 
 At ss_cold and ss_hot the vcas generator's 4 uA source falls into triode, vcas sits only 0.11 V under vdd, and MT keeps 123 mV of Vds - Vdsat at ss_cold where 4kT/q + 50 mV is 137 mV, and 150 mV at ss_hot against 173 mV (``make headroom``, after the benches' iref mirror was mended). Every row still holds at those corners. Open.
 
-Lengthening the margin resistor alone, so that x rises and nothing else moves, shows the conflict on the model (``signoff sim signoff/venla.toml model`` on scratch copies of venla_bias, extracted core). At ss_cold, x - s of 368, 377, 385 and 397 mV leaves MT 14 mV short, 4 mV short, 4 mV over and 16 mV over its margin, and the trim keeps codes 5, 1, 0 and then none in the slope window. At ss_hot, 418, 426, 434 and 444 mV leave MT 23, 15 and 7 mV short and 3 mV over, and from 434 mV no code's slopes lie in 2.7 to 3.3. A PMOS feed can't hold vcas there either: in weak inversion its Vdsat stops near 4kT/q, 124 mV at 85 C, while 117 mV is left under vdd once MT's margin is met. A generator with a resistor pull-up and an NMOS pull-down that holds an Mcas replica at a set current met the margin at ss_cold and ss_hot (+20 and +12 mV) with x at tt unchanged and the model at tt at +1.54 dBm, but it left no code in the slope window at either slow corner, so it was not taken. On the way, narrow reference slices moved their ratio to CTm by 7.5 % over process, a sink cascoded like CTm's settled into an all-off state at ss_cold, and a floating sink drain stopped the characterisation's operating point when vcas was held at 0. The headroom needs the transconductor and the trim redone together with the bias.
+Lengthening the margin resistor alone, so that x rises and nothing else moves, shows the conflict on the model (``signoff sim signoff/venla.toml model`` on scratch copies of venla_bias, extracted core). At ss_cold, x - s of 368, 377, 385 and 397 mV leaves MT 14 mV short, 4 mV short, 4 mV over and 16 mV over its margin, and the trim keeps codes 5, 1, 0 and then none in the slope window. At ss_hot, 418, 426, 434 and 444 mV leave MT 23, 15 and 7 mV short and 3 mV over, and from 434 mV no code's slopes lie in 2.7 to 3.3. A PMOS feed can't hold vcas there either: in weak inversion its Vdsat stops near 4kT/q, 124 mV at 85 C, while 117 mV is left under vdd once MT's margin is met. A generator with a resistor pull-up and an NMOS pull-down that holds an Mcas replica at a set current met the margin at ss_cold and ss_hot (+20 and +12 mV) with x at tt unchanged and the model at tt at +1.54 dBm, but it left no code in the slope window at either slow corner, so it was not taken. On the way, narrow reference slices moved their ratio to CTm by 7.5 % over process, a sink cascoded like CTm's settled into an all-off state at ss_cold, and a floating sink drain stopped the characterisation's operating point when vcas was held at 0. The headroom needs the transconductor and the trim redone together with the bias. ``make crossings`` later found the same shortfall at fast and hot with vdd at 1.08 V: MT keeps 164 mV against the 174 mV it needs at 85 C (headroom deck, schematic core), though every row held there.
 
 DAC span from a g3 ratio
 ------------------------
