@@ -80,18 +80,25 @@ BRANCHES = {"mt": ("gm", "x"), "st": ("ga", "x"), "cas": ("vcas", "dr")}
 PROBE = "@n.xdut.xcore.{}.nsg13_lv_nmos"
 
 
-def core_fingers(netlist: Path) -> dict:
-    """{branch: [(instance, drain net), ...]} of venla_core in a SPICE netlist."""
+def core_transistors(netlist: Path) -> list[tuple[str, str, str, str]]:
+    """(instance, drain, gate, source) of each sg13_lv_nmos of venla_core in a SPICE netlist."""
     text = netlist.read_text()
     body = re.search(r"(?ims)^\.subckt\s+venla_core\b.*?$(.*?)^\.ends", text)
     if not body:
         raise SimulationError(f"{netlist} holds no venla_core")
-    fingers = {branch: [] for branch in BRANCHES}
+    found = []
     for line in body[1].splitlines():
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x") or words[5] != "sg13_lv_nmos":
             continue
-        name, drain, gate, source = (w.lower() for w in words[:4])
+        found.append(tuple(w.lower() for w in words[:4]))
+    return found
+
+
+def core_fingers(netlist: Path) -> dict:
+    """{branch: [(instance, drain net), ...]} of venla_core in a SPICE netlist."""
+    fingers = {branch: [] for branch in BRANCHES}
+    for name, drain, gate, source in core_transistors(netlist):
         for branch, (gate_net, drain_net) in BRANCHES.items():
             if gate == gate_net and drain_net in (drain, source):
                 fingers[branch].append((name, drain))

@@ -229,6 +229,7 @@ class Point:
     code: int
     op: dict
     transfers: dict  # excitation -> signal -> complex array over the grid
+    noise: dict = field(default_factory=dict)  # venla.nf's records of this point, as written
 
 
 @dataclass
@@ -351,7 +352,8 @@ def load(path) -> Characterisation:
                                          f"is not {len(grid)} finite complex values")
                     transfers[excitation][signal] = values[:, 0] + 1j * values[:, 1]
             op = {name: float(raw["op"][name]) for name in NODES + ("va", "st_current")}
-            points[int(raw["key"])] = Point(int(raw["key"]), str(raw["label"]), int(raw["code"]), op, transfers)
+            points[int(raw["key"])] = Point(int(raw["key"]), str(raw["label"]), int(raw["code"]), op, transfers,
+                                            raw.get("nf", {}))
         sweeps = {}
         for device, terminals in DEVICES.items():
             raw = data["sweeps"][device]

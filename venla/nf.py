@@ -102,7 +102,6 @@ cascode term reads less than half. The two errors partly cancel.
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -237,17 +236,13 @@ class Probes:
 
 def probes(c: model.Characterisation, code) -> Probes:
     """The noise probes of one point, from the characterisation's JSON."""
+    nf = c.point(code).noise
     try:
-        data = json.loads(c.path.read_text())
-        raw = next(p for p in data["points"] if int(p["key"]) == int(code))
-        nf = raw["nf"]
-        position = {int(k): i for i, k in enumerate(data["grid"])}
+        position = {k: i for i, k in enumerate(c.grid)}
         def transfer(name):
             return {k: complex(*nf["input"][name][position[k]]) for k in BAND_GRID}
         result = Probes({d: float(nf["sid"][d]) for d in model.DEVICES},
                         {d: float(nf["gm"][d]) for d in model.DEVICES}, transfer("rfin"), transfer("in"))
-    except StopIteration:
-        raise model.ModelError(f"no operating point {code!r} in {c.path}") from None
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise model.ModelError(f"{c.path}: no noise probes at point {code} ({type(error).__name__}: {error}); "
                                f"characterise again with this venla.characterise") from None
@@ -338,7 +333,7 @@ def figure(c: model.Characterisation, code, netlist: Path = ROOT / "ip" / "venla
     """The model's noise figure at one operating point of a characterisation."""
     arguments = inputs(c, code, netlist)
     terms = nf_terms(**arguments)
-    return Figure(int(code), 10 * math.log10(1 + sum(terms.values())), terms, arguments)
+    return Figure(int(code), alone_db(sum(terms.values())), terms, arguments)
 
 
 def lines(fig: Figure) -> list[str]:

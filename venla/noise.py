@@ -22,8 +22,10 @@ import re
 import sys
 from pathlib import Path
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
+from venla.characterise import core_transistors
+from venla.nf import BOLTZMANN, T0, alone_db
+from venla.spice import SimulationError
+
 R_SOURCE = 50.0
 
 # venla_core's transistors by gate net, and for vcas by drain net
@@ -93,16 +95,12 @@ def device_totals(values: dict) -> dict:
 
 def core_groups(cells: Path) -> dict:
     """{instance name in venla_core: group} from the core's subcircuit as served."""
-    text = cells.read_text()
-    body = re.search(r"(?ims)^\.subckt\s+venla_core\b.*?$(.*?)^\.ends", text)
-    if not body:
-        raise ContributionError(f"{cells} holds no venla_core")
+    try:
+        transistors = core_transistors(cells)
+    except SimulationError as error:
+        raise ContributionError(str(error)) from None
     groups = {}
-    for line in body[1].splitlines():
-        words = line.lower().split()
-        if len(words) < 6 or not words[0].startswith("x") or words[5] != "sg13_lv_nmos":
-            continue
-        name, drain, gate, source = words[:4]
+    for name, drain, gate, source in transistors:
         if gate == "vcas":
             groups[name] = "cascode" if "dr" in (drain, source) else "cascode_replica"
         elif gate in CORE_GATES:
@@ -137,10 +135,6 @@ def contributions(values: dict, core: dict) -> tuple[dict, float, float]:
         shares[group] = shares.get(group, 0.0) + density ** 2 / source
     nf_db = 10 * math.log10(1 + output / source)
     return shares, output / source, nf_db
-
-
-def alone_db(share: float) -> float:
-    return 10 * math.log10(1 + share)
 
 
 def main(argv=None) -> int:
