@@ -23,18 +23,20 @@ when that lies strictly inside codes 1 to 6), and the figure of merit
 from the band's worst NF, P in mW and IIP3 in mW from the model.
 """
 
+import argparse
 import math
 import re
 import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from venla import model, trim  # noqa: E402
+from venla import model, sparam, trim  # noqa: E402
 
 CORE, BIAS, TOP = "ip/venla_core.sp", "ip/venla_bias.sp", "ip/venla.sp"
 MT = (CORE, r"^xmt x gm s vss sg13_lv_nmos w=80u l=0.13u ng=50", "xmt x gm s vss sg13_lv_nmos w={w}u l={l}u ng=50")
@@ -50,6 +52,13 @@ CORE_PORTS = (CORE, r"^\.subckt venla_core gm ga s dr vb va vcas ref vss$", ".su
 ST_SA = (CORE, r"^xst x ga s vss sg13_lv_nmos w=160u l=0.13u ng=80",
          "* ST's source on sa, the top of the tapped source coil, so that its vgs lags MT's\n"
          "xst x ga sa vss sg13_lv_nmos w={w}u l=0.13u ng={n}")
+# ST's source on a tap of the source coil below MT's: Ls as two aiding windings,
+# s at the top, sa at the tap, vss at the bottom, so v(sa) is about a v(s)
+LS_PLAIN_TAP = (TOP, r"^xls s vss venla_coil l=\{ls\}$",
+                "* Ls as two coupled windings; ST's source sits on the tap, a = {a} of v(s)\n"
+                "xls sa vss s venla_coil_tap lb={lb}n lu={lu}n k={k}")
+ST_SA_TAP = (CORE, r"^xst x ga s vss sg13_lv_nmos w=(\d+)u l=0.13u ng=(\d+)",
+             "* ST's source on sa, a tap of the source coil below MT's\nxst x ga sa vss sg13_lv_nmos w=\\1u l=0.13u ng=\\2")
 XCORE_SA = (TOP, r"^xcore gm ga s dr iref va vcas ref vss venla_core$", "xcore gm ga s sa dr iref va vcas ref vss venla_core")
 TAP_CELL = (COIL, r"^\.ends venla_coil$", "\n".join([
     ".ends venla_coil",
@@ -126,6 +135,38 @@ def tapped_source(lu, k, st_width=160, tuning=None):
     if tuning is not None:
         edits.append(edit(TUNING, lg=tuning[0], ls=tuning[1], ld=tuning[2]))
     return edits
+def plain_tap(a, k=0.8, ls=0.8):
+    """ST's source on a tap of Ls at a of v(s): the lower winding lb and the upper lu
+    of an aiding pair at coupling k, lb + lu + 2 k sqrt(lb lu) = ls, and
+    a = (lb + k sqrt(lb lu)) / ls when the tap draws little current."""
+    # with r = sqrt(lu / lb): ls = lb (1 + r^2 + 2 k r) and a ls = lb (1 + k r)
+    low, high = 0.0, 50.0
+    for _ in range(200):
+        r = (low + high) / 2
+        if (1 + k * r) / (1 + r * r + 2 * k * r) > a:
+            low = r
+        else:
+            high = r
+    lb = ls / (1 + r * r + 2 * k * r)
+    return [edit(CORE_PORTS), edit(ST_SA_TAP), edit(XCORE_SA), edit(TAP_CELL),
+            edit(LS_PLAIN_TAP, lb=f"{lb:.4f}", lu=f"{lb * r * r:.4f}", k=k, a=a)]
+
+
+def sink_candidate(sink_ma, mcas_l, st, c2, tap=None, mcas_density=None):
+    """An rppd sink of sink_ma from x (4 um wide, about 282 ohm a square with
+    x near 0.42 V), Mcas at length mcas_l sized for the pair's 5 mA plus the sink
+    at its density (um per mA: 155 at 0.13 um as built, 220 at 0.18 um unless
+    mcas_density says), 4 um fingers, ST st um (2 um fingers), C2 c2 um square,
+    and ST's source on a tap of Ls at tap of v(s) when given. Run with
+    --next-bias, which sets x - s, so the vcas replica's size does not enter."""
+    density = mcas_density or {0.13: 155, 0.15: 180, 0.16: 195, 0.18: 220, 0.2: 245}[mcas_l]
+    width = 4 * round(density * (5.0 + sink_ma) / 4)
+    length = round(4 * 0.42 / (sink_ma * 1e-3) / 282, 2)
+    edits = [edit(MCAS, w=width, l=mcas_l, n=width // 4), edit(X_SINK, w=4, l=length), edit(TAP, w=c2),
+             edit(ST, w=st, n=st // 2)]
+    return edits + (plain_tap(tap) if tap is not None else [])
+
+
 def main_transistor_replicas(finger):
     """MT and CTm at a new finger, with the devices on vb made of CTm's fingers
     (the DAC reference, ten, and MT's edge replica, nine) scaled with it, so
@@ -135,6 +176,9 @@ def main_transistor_replicas(finger):
 
 VARIANTS = {
     "as_built": [],
+    # the sink transconductor, judged centred and wire-loaded with --next-bias
+    "sink_06m_l018": sink_candidate(0.6, 0.18, st=256, c2=18),
+    "sink_06m_l018_tap05": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.5),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
@@ -289,9 +333,75 @@ VARIANTS = {
 }
 
 
-def copy_with(edits) -> Path:
+# Candidates are judged where the extracted circuit will be (design review,
+# finding 33): the extracted core's wiring lumped onto the schematic core, and
+# the match and tank centred at 2.44 GHz before anything is read.
+EXTRACTED = ROOT / "build/extracted/venla_core.spice"
+CENTRE_HZ = 2.44e9
+CENTRE_TOLERANCE_HZ = 5e6
+CENTRE_ROUNDS = 8
+PARAMS = re.compile(r"^\.param lg=([0-9.]+)n ls=([0-9.]+)n ld=([0-9.]+)n", re.M)
+# wiring under this is left out of the lumped loads, F
+WIRING_FLOOR = 0.5e-15
+
+# Stand-in for the next bias (architecture, "Bias without threshold gain"):
+# vcas is servoed at DC so that x - s follows 0.42 V + 0.56 mV/K (T - 27 C).
+# The error is filtered by 1 GOhm into 1 F, so the loop acts at DC only and
+# vcas keeps its own decoupling at RF; the bias block's vcas output is left
+# on a node of its own. Candidates only, never a circuit of the IP.
+XS_TARGET_V, XS_SLOPE_V_PER_K = 0.42, 0.56e-3
+XS_SERVO = [
+    (CORE, r"^\.ends venla_core$", "\n".join([
+        "* stand-in for the next bias: x - s held at DC by a servo on vcas",
+        f"bxserror xserror 0 v = {XS_TARGET_V} + {XS_SLOPE_V_PER_K} * (temper - 27) - (v(x) - v(s))",
+        "rxsfilter xserror xsfiltered 1e9 noisy=0",
+        "cxsfilter xsfiltered 0 1",
+        "bxsdrive xsdrive 0 v = 0.9 + 1000 * v(xsfiltered)",
+        "rxsdrive xsdrive vcas 2k noisy=0",
+        ".ends venla_core"])),
+    (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias"),
+]
+
+
+def wiring() -> dict:
+    """{(net, net): F} of the extracted core's wiring capacitors, summed by net
+    pair; make layout and signoff extract run first where the extraction is
+    missing or older than the core's netlist or layout script."""
+    sources = [ROOT / CORE, ROOT / "layout/venla_core.py"]
+    if not EXTRACTED.exists() or EXTRACTED.stat().st_mtime < max(s.stat().st_mtime for s in sources):
+        for command in (["make", "layout"], ["signoff", "extract", "signoff/venla_core.toml", "venla_core"]):
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            if done.returncode:
+                raise SystemExit(f"variants: {' '.join(command)} failed:\n{(done.stdout + done.stderr)[-2000:]}")
+    text = EXTRACTED.read_text()
+    body = re.search(r"(?ims)^\.subckt\s+venla_core\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise SystemExit(f"variants: {EXTRACTED} holds no venla_core")
+    loads = {}
+    for line in body[1].splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("c"):
+            pair = tuple(sorted(w.lower() for w in words[1:3]))
+            loads[pair] = loads.get(pair, 0.0) + float(words[3])
+    if not loads:
+        raise SystemExit(f"variants: {EXTRACTED} holds no wiring capacitor")
+    return {pair: value for pair, value in sorted(loads.items(), key=lambda item: -item[1]) if value >= WIRING_FLOOR}
+
+
+def wiring_edit(loads: dict):
+    lines = ["* wiring of the extracted core, lumped (sizing/variants.py)"]
+    lines += [f"cwire_{a}_{b} {a} {b} {value * 1e15:.2f}f" for (a, b), value in loads.items()]
+    return CORE, r"^\.ends venla_core$", "\n".join(lines + [".ends venla_core"])
+
+
+def wiring_line(loads: dict) -> str:
+    return "wiring lumped from the extracted core: " + ", ".join(
+        f"{a}-{b} {value * 1e15:.1f} fF" for (a, b), value in loads.items())
+
+
+def copy_with(edits, source: Path = ROOT) -> Path:
     folder = Path(tempfile.mkdtemp(prefix="venla_variant_"))
-    shutil.copytree(ROOT, folder, dirs_exist_ok=True,
+    shutil.copytree(source, folder, dirs_exist_ok=True,
                     ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
     for path, pattern, replacement in edits:
         text = (folder / path).read_text()
@@ -308,6 +418,63 @@ def sim(folder, bench, corner):
     return done.stdout + done.stderr
 
 
+def resonances(folder) -> tuple[float, float]:
+    """(S21 peak, S11 dip) in Hz from the broadband bench at tt, code 4, each
+    the vertex of a parabola through |S|^2 at the extreme point and its two
+    neighbours."""
+    log = sim(folder, "broadband", "tt")
+    path = folder / "build/signoff/venla.sim.broadband/spec/broadband/tt/broadband.s2p"
+    if not path.exists():
+        raise SystemExit(f"variants: the broadband bench failed in {folder}:\n{log[-2000:]}")
+    network = sparam.read(path)
+    f = network.f
+
+    def vertex(power, index):
+        index = min(max(index, 1), len(f) - 2)
+        y = power[index - 1:index + 2]
+        step = f[index] - f[index - 1]
+        denominator = y[0] - 2 * y[1] + y[2]
+        return f[index] if denominator == 0 else f[index] + 0.5 * step * (y[0] - y[2]) / denominator
+
+    s21 = abs(network.s[:, 1, 0]) ** 2
+    s11 = abs(network.s[:, 0, 0]) ** 2
+    return vertex(s21, int(s21.argmax())), vertex(s11, int(s11.argmin()))
+
+
+def centre(folder) -> list[str]:
+    """Retune Lg and Ld in the copy's top level until the S11 dip and the S21
+    peak lie within CENTRE_TOLERANCE_HZ of 2.44 GHz at tt; a line on each round."""
+    top = folder / TOP
+    lines = []
+    for _ in range(CENTRE_ROUNDS):
+        lg, ls, ld = (float(v) for v in PARAMS.search(top.read_text()).groups())
+        peak, dip = resonances(folder)
+        lines.append(f"centring at tt: Lg {lg:.3f} nH, Ls {ls:.3f} nH, Ld {ld:.3f} nH put the S21 peak at "
+                     f"{peak / 1e9:.4f} GHz and the S11 dip at {dip / 1e9:.4f} GHz")
+        if abs(peak - CENTRE_HZ) <= CENTRE_TOLERANCE_HZ and abs(dip - CENTRE_HZ) <= CENTRE_TOLERANCE_HZ:
+            return lines
+        # each resonance goes as 1 / sqrt(L C): the input loop's L is Lg + Ls, the tank's is Ld
+        lg = (lg + ls) * (dip / CENTRE_HZ) ** 2 - ls
+        ld = ld * (peak / CENTRE_HZ) ** 2
+        top.write_text(PARAMS.sub(f".param lg={lg:.3f}n ls={ls:.3f}n ld={ld:.3f}n", top.read_text(), count=1))
+    raise SystemExit(f"variants: the match and tank did not centre in {CENTRE_ROUNDS} rounds:\n" + "\n".join(lines))
+
+
+def prepared(name: str, next_bias: bool) -> tuple[Path, list[str]]:
+    """A copy with the variant's edits, the lumped wiring and (next_bias) the
+    x - s stand-in, its match and tank centred; and the lines that say so."""
+    loads = wiring()
+    edits = VARIANTS[name] + [wiring_edit(loads)] + (XS_SERVO if next_bias else [])
+    folder = copy_with(edits)
+    lines = [f"{name}: {VARIANTS[name] or 'the netlists as built'}", wiring_line(loads)]
+    if next_bias:
+        lines.append(f"x - s held at {XS_TARGET_V} V + {XS_SLOPE_V_PER_K * 1e3:.2f} mV/K (T - 27 C) by a DC servo on vcas, "
+                     "a stand-in for the next bias")
+    else:
+        lines.append("today's bias")
+    return folder, lines + centre(folder)
+
+
 def floor(prediction):
     """IIP3 of the third order with ST's g3 at its best scale, the scale and the angle."""
     total = sum(term.im3 for term in prediction.terms.values())
@@ -317,6 +484,30 @@ def floor(prediction):
     best = prediction.iip3_third_dbm + 10 * math.log10(abs(total) / abs(rest + scale * aux))
     angle = math.degrees(abs(math.atan2((rest * aux.conjugate()).imag, (rest * aux.conjugate()).real)))
     return best, scale, angle
+
+
+def terms_table(prediction) -> list[str]:
+    """Each term's IIP3 alone, its angle to ST's g3, and its parts along ST's g3
+    and across it, in units of 10^(-IIP3/10) of the term alone (1/mW), so that
+    they add; then the rest (every term but ST's g3) and the whole."""
+    aux = prediction.terms["st_g3"].im3
+    axis = aux / abs(aux)
+    reference = abs(aux) * 10 ** (prediction.terms["st_g3"].iip3_dbm / 10)  # |im3| per 1/mW
+
+    def row(label, phasor):
+        if abs(phasor) == 0:
+            return f"    {label:15s}     off"
+        turned = phasor / axis / reference
+        alone = -10 * math.log10(abs(turned))
+        return (f"    {label:15s} {alone:+7.2f} dBm  {math.degrees(math.atan2(turned.imag, turned.real)):+7.1f} deg  "
+                f"along {turned.real:+.4f}  across {turned.imag:+.4f}")
+
+    lines = ["    term            IIP3 alone   angle to ST's g3   parts along and across ST's g3 (1/mW)"]
+    lines += [row(name, term.im3) for name, term in prediction.terms.items()]
+    total = sum(term.im3 for term in prediction.terms.values())
+    lines.append(row("rest", total - aux))
+    lines.append(row("whole", total))
+    return lines
 
 
 def figures(folder, bench, corner):
@@ -337,48 +528,115 @@ def merit(s21_db, iip3_dbm, nf_db, p_mw):
     return 10 * math.log10(10 ** (s21_db / 10) * 10 ** (iip3_dbm / 10) / ((10 ** (nf_db / 10) - 1) * p_mw))
 
 
-def run(name, corner):
-    folder = copy_with(VARIANTS[name])
+def null_current(lna, predictions) -> str:
+    """Where ST's g3 would null the rest: the ST current at which the floor's
+    scale, interpolated over the codes, crosses 1."""
+    codes = sorted(predictions)
+    current = {k: lna.st_current_op(k) * 1e6 for k in codes}
+    scale = {k: floor(predictions[k])[1] for k in codes}
+    for low, high in zip(codes, codes[1:]):
+        if (scale[low] - 1) * (scale[high] - 1) <= 0 and scale[low] != scale[high]:
+            share = (scale[low] - 1) / (scale[low] - scale[high])
+            return (f"ST's g3 meets the rest's need between codes {low} and {high}, "
+                    f"at about {current[low] + share * (current[high] - current[low]):.0f} uA of ST")
+    side = "above code 7" if scale[codes[-1]] > 1 else "below code 0"
+    return (f"ST's g3 meets the rest's need {side} (scale {scale[codes[0]]:.2f} at code {codes[0]}, "
+            f"{scale[codes[-1]]:.2f} at code {codes[-1]}; ST {current[codes[0]]:.0f} to {current[codes[-1]]:.0f} uA)")
+
+
+def corner_run(folder: Path, corner: str) -> tuple[list[str], dict]:
+    """The model, sparam, noise and power benches at one corner: the lines to
+    print and a summary."""
+    out = [f"== {corner}"]
     log = sim(folder, "model", corner)
     path = folder / f"build/signoff/venla.sim.model/spec/model/{corner}/characterisation.json"
     if not path.exists():
-        raise SystemExit(f"variants: the model bench failed in {folder}:\n{log[-2000:]}")
+        raise SystemExit(f"variants: the model bench failed at {corner} in {folder}:\n{log[-2000:]}")
     lna = model.load(path)
-    print(f"# made by: python3 sizing/variants.py {name} {corner} (model, sparam, noise and power benches, schematic core)")
-    print(f"{name} at {corner}: {VARIANTS[name] or 'the netlists as built'}")
     predictions = {}
     for code in sorted(lna.points):
         p = predictions[code] = model.predict(lna, code)
         best, scale, angle = floor(p)
-        print(f"  code {code}: IIP3 {p.iip3_dbm:+.2f} dBm ({p.im3_side}), third order alone {p.iip3_third_dbm:+.2f} dBm, "
-              f"gain {p.gain_db:.2f} dB, ST {lna.st_current_op(code) * 1e6:.0f} uA, "
-              f"g3 ST {lna.polynomial('st', code).g(3) * 1e3:.0f} MT {lna.polynomial('mt', code).g(3) * 1e3:.0f} mA/V3, "
-              f"x/vgs {p.x_swing:.2f}; ST's g3 x{scale:.2f} would give {best:+.2f} dBm (angle {angle:.0f} deg)")
+        out.append(f"  code {code}: IIP3 {p.iip3_dbm:+.2f} dBm ({p.im3_side}), third order alone {p.iip3_third_dbm:+.2f} dBm, "
+                   f"gain {p.gain_db:.2f} dB, ST {lna.st_current_op(code) * 1e6:.0f} uA, "
+                   f"g3 ST {lna.polynomial('st', code).g(3) * 1e3:.0f} MT {lna.polynomial('mt', code).g(3) * 1e3:.0f} mA/V3, "
+                   f"x/vgs {p.x_swing:.2f}, x - s {lna.x_minus_s(code) * 1e3:.0f} mV; "
+                   f"ST's g3 x{scale:.2f} would give {best:+.2f} dBm (angle {angle:.0f} deg)")
         for side, product in p.products.items():
-            print(f"    {side:5s} IIP3 {product.iip3_dbm:+.2f} dBm, slopes {product.im3_slope:.2f} "
-                  f"{product.im3_slope_lower:.2f} {product.im3_slope_upper:.2f}, fifth-order share {product.fifth_share:.3f}")
-    for line in trim_lines(predictions):
-        print(f"  {line}")
+            out.append(f"    {side:5s} IIP3 {product.iip3_dbm:+.2f} dBm, slopes {product.im3_slope:.2f} "
+                       f"{product.im3_slope_lower:.2f} {product.im3_slope_upper:.2f}, fifth-order share {product.fifth_share:.3f}")
+    try:
+        pick, _ = trim.pick(predictions)
+    except trim.TrimError:
+        pick = None
+    smallest = max(predictions, key=lambda k: predictions[k].iip3_third_dbm)
+    out += [f"  {line}" for line in trim_lines(predictions)]
+    out.append(f"  {null_current(lna, predictions)}")
+    for label, code in (("the trim's pick", pick), ("the smallest third order", smallest)):
+        if code is None or (code == pick and label != "the trim's pick"):
+            continue
+        if code == smallest:
+            label = f"{label} and the smallest third order" if label == "the trim's pick" else label
+        best, scale, angle = floor(predictions[code])
+        out.append(f"  terms at code {code}, {label}: floor {best:+.2f} dBm with ST's g3 x{scale:.2f}, "
+                   f"the rest {angle:.0f} deg from ST's g3")
+        out += terms_table(predictions[code])
 
     rows = {}
     for bench in ("sparam", "noise", "power"):
         for line in sim(folder, bench, corner).splitlines():
             if line.startswith("row "):
-                print(f"  {line}")
+                out.append(f"  {line}")
         rows.update(figures(folder, bench, corner))
-    try:
-        code, _ = trim.pick(predictions)
-    except trim.TrimError:
-        code = None
-    counts = {key: len(rows.get(key, [])) for key in ("s21_db", "nf_max_db", "p_mw")}
-    if code is not None and all(count == len(predictions) for count in counts.values()):
-        value = merit(rows["s21_db"][code], predictions[code].iip3_dbm, max(rows["nf_max_db"]), rows["p_mw"][code])
-        print(f"  figure of merit at code {code}: {value:.2f} dB (S21 {rows['s21_db'][code]:.2f} dB, "
-              f"model IIP3 {predictions[code].iip3_dbm:+.2f} dBm, worst NF {max(rows['nf_max_db']):.2f} dB, "
-              f"{rows['p_mw'][code]:.2f} mW)")
+    counts = {key: len(rows.get(key, [])) for key in ("s21_db", "s11_max_db", "nf_max_db", "p_mw")}
+    summary = {"pick": pick, "smallest": smallest,
+               "floor": max(floor(p)[0] for p in predictions.values()),
+               "pick_iip3": None if pick is None else predictions[pick].iip3_dbm}
+    if all(count == len(predictions) for count in counts.values()):
+        summary.update(s21=(min(rows["s21_db"]), max(rows["s21_db"])), s11=max(rows["s11_max_db"]),
+                       nf=max(rows["nf_max_db"]), power=max(rows["p_mw"]))
+        if pick is not None:
+            value = merit(rows["s21_db"][pick], predictions[pick].iip3_dbm, max(rows["nf_max_db"]), rows["p_mw"][pick])
+            summary["merit"] = value
+            out.append(f"  figure of merit at code {pick}: {value:.2f} dB (S21 {rows['s21_db'][pick]:.2f} dB, "
+                       f"model IIP3 {predictions[pick].iip3_dbm:+.2f} dBm, worst NF {max(rows['nf_max_db']):.2f} dB, "
+                       f"{rows['p_mw'][pick]:.2f} mW)")
     else:
-        print(f"  figure of merit: none (trim's pick {code}, values read {counts})")
-    shutil.rmtree(folder)
+        out.append(f"  figure of merit: none (trim's pick {pick}, values read {counts})")
+    return out, summary
+
+
+def summary_lines(summaries: dict) -> list[str]:
+    """One row a corner, side by side."""
+    def number(value, form):
+        return "-" if value is None else format(value, form)
+
+    lines = ["== side by side",
+             "  corner    pick  smallest  IIP3 at pick  floor (best code)   S21 dB         S11 dB   NF dB  power mW  FoM dB"]
+    for corner, s in summaries.items():
+        s21 = s.get("s21")
+        lines.append(f"  {corner:9s} {number(s['pick'], 'd'):>4s}  {s['smallest']:>8d}  {number(s['pick_iip3'], '+.2f'):>10s}    "
+                     f"{s['floor']:+.2f}           {'-' if s21 is None else f'{s21[0]:.2f} to {s21[1]:.2f}':14s} "
+                     f"{number(s.get('s11'), '.2f'):>7s}  {number(s.get('nf'), '.2f'):>5s}  {number(s.get('power'), '.2f'):>7s}  "
+                     f"{number(s.get('merit'), '.2f'):>6s}")
+    return lines
+
+
+def run(name, corners, next_bias):
+    folder, lines = prepared(name, next_bias)
+    flag = " --next-bias" if next_bias else ""
+    print(f"# made by: python3 sizing/variants.py {name} --corners {','.join(corners)}{flag} "
+          f"(model, sparam, noise and power benches, schematic core with the extracted wiring, centred at 2.44 GHz)")
+    print("\n".join(lines))
+    # one copy a corner, so that the corners' runs share no build folder
+    folders = {corner: copy_with([], source=folder) for corner in corners}
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        results = dict(zip(corners, pool.map(lambda corner: corner_run(folders[corner], corner), corners)))
+    for corner in corners:
+        print("\n".join(results[corner][0]))
+    print("\n".join(summary_lines({corner: results[corner][1] for corner in corners})))
+    for path in [folder, *folders.values()]:
+        shutil.rmtree(path)
 
 
 def trim_lines(predictions):
@@ -398,12 +656,15 @@ def trim_lines(predictions):
     return lines
 
 
-def bench_record(name, corner, bench):
+def bench_record(name, corner, bench, next_bias):
     """One more bench of signoff/venla.toml (twotone, eight_codes, trim_mc, ...) on the
-    variant, schematic core: the rows it prints, then its own log."""
-    print(f"# made by: python3 sizing/variants.py {name} {corner} --bench {bench} (schematic core)")
-    print(f"{name} at {corner}: {VARIANTS[name] or 'the netlists as built'}")
-    folder = copy_with(VARIANTS[name])
+    variant, centred and wire-loaded as the model runs are: the rows it prints,
+    then its own log."""
+    flag = " --next-bias" if next_bias else ""
+    print(f"# made by: python3 sizing/variants.py {name} {corner} --bench {bench}{flag} "
+          f"(schematic core with the extracted wiring, centred at 2.44 GHz)")
+    folder, lines = prepared(name, next_bias)
+    print("\n".join(lines))
     done = subprocess.run(["make", "layout"], cwd=folder, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"variants: make layout failed in {folder}:\n{(done.stdout + done.stderr)[-2000:]}")
@@ -417,12 +678,24 @@ def bench_record(name, corner, bench):
     shutil.rmtree(folder)
 
 
-if __name__ == "__main__":
-    if len(sys.argv) < 2 or sys.argv[1] not in VARIANTS:
+def main(argv):
+    ap = argparse.ArgumentParser(prog="python3 sizing/variants.py", description="Transconductor variants on the model.")
+    ap.add_argument("name", nargs="?", choices=sorted(VARIANTS), metavar="NAME")
+    ap.add_argument("corner", nargs="?", default="tt")
+    ap.add_argument("--corners", help="comma-separated corners, run side by side")
+    ap.add_argument("--bench", help="one more bench of the LNA on the variant, at CORNER")
+    ap.add_argument("--next-bias", action="store_true",
+                    help="x - s held as the next bias will set it (a DC servo on vcas) in place of today's bias")
+    args = ap.parse_args(argv)
+    if args.name is None:
         print("variants: " + " ".join(VARIANTS))
-        sys.exit(len(sys.argv) > 1)
-    corner = sys.argv[2] if len(sys.argv) > 2 and not sys.argv[2].startswith("--") else "tt"
-    if "--bench" in sys.argv:
-        bench_record(sys.argv[1], corner, sys.argv[sys.argv.index("--bench") + 1])
+        return 0
+    if args.bench:
+        bench_record(args.name, args.corner, args.bench, args.next_bias)
     else:
-        run(sys.argv[1], corner)
+        run(args.name, args.corners.split(",") if args.corners else [args.corner], args.next_bias)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
