@@ -37,6 +37,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from venla import model, sparam, trim  # noqa: E402
+import slope_guard  # noqa: E402
 
 CORE, BIAS, TOP = "ip/venla_core.sp", "ip/venla_bias.sp", "ip/venla.sp"
 MT = (CORE, r"^xmt x gm s vss sg13_lv_nmos w=80u l=0.13u ng=50", "xmt x gm s vss sg13_lv_nmos w={w}u l={l}u ng=50")
@@ -464,15 +465,28 @@ def prepared(name: str, next_bias: bool) -> tuple[Path, list[str]]:
     """A copy with the variant's edits, the lumped wiring and (next_bias) the
     x - s stand-in, its match and tank centred; and the lines that say so."""
     loads = wiring()
-    edits = VARIANTS[name] + [wiring_edit(loads)] + (XS_SERVO if next_bias else [])
-    folder = copy_with(edits)
-    lines = [f"{name}: {VARIANTS[name] or 'the netlists as built'}", wiring_line(loads)]
+    guard, source = guard_for(name)
+    # the copy's benches (model, twotone, eight_codes, trim_mc) pick with the variant's guard
+    edits = VARIANTS[name] + [wiring_edit(loads), ("venla/trim.py", r"^SLOPE_GUARD = .*$", f"SLOPE_GUARD = {guard!r}")]
+    folder = copy_with(edits + (XS_SERVO if next_bias else []))
+    lines = [f"{name}: {VARIANTS[name] or 'the netlists as built'}", wiring_line(loads),
+             f"the trim holds predicted slopes to {trim.window(guard)[0]:.3f} to {trim.window(guard)[1]:.3f}, "
+             f"the guard of {source}"]
     if next_bias:
         lines.append(f"x - s held at {XS_TARGET_V} V + {XS_SLOPE_V_PER_K * 1e3:.2f} mV/K (T - 27 C) by a DC servo on vcas, "
                      "a stand-in for the next bias")
     else:
         lines.append("today's bias")
     return folder, lines + centre(folder)
+
+
+def guard_for(name: str) -> tuple[tuple[float, float], str]:
+    """The trim's slope guard for a variant: the sink candidates' own records
+    where it has a sink at x, else the circuit in ip/'s (venla/trim.py)."""
+    if any(pattern == X_SINK[1] for _, pattern, _ in VARIANTS[name]):
+        records = slope_guard.RECORDS["sink"]
+        return slope_guard.guard(records), "the sink candidates' eight-code records (" + ", ".join(records) + ")"
+    return trim.SLOPE_GUARD, "the circuit in ip/ (venla/trim.py)"
 
 
 def floor(prediction):
@@ -544,7 +558,7 @@ def null_current(lna, predictions) -> str:
             f"{scale[codes[-1]]:.2f} at code {codes[-1]}; ST {current[codes[0]]:.0f} to {current[codes[-1]]:.0f} uA)")
 
 
-def corner_run(folder: Path, corner: str) -> tuple[list[str], dict]:
+def corner_run(folder: Path, corner: str, guard) -> tuple[list[str], dict]:
     """The model, sparam, noise and power benches at one corner: the lines to
     print and a summary."""
     out = [f"== {corner}"]
@@ -566,11 +580,11 @@ def corner_run(folder: Path, corner: str) -> tuple[list[str], dict]:
             out.append(f"    {side:5s} IIP3 {product.iip3_dbm:+.2f} dBm, slopes {product.im3_slope:.2f} "
                        f"{product.im3_slope_lower:.2f} {product.im3_slope_upper:.2f}, fifth-order share {product.fifth_share:.3f}")
     try:
-        pick, _ = trim.pick(predictions)
+        pick, _ = trim.pick(predictions, guard)
     except trim.TrimError:
         pick = None
     smallest = max(predictions, key=lambda k: predictions[k].iip3_third_dbm)
-    out += [f"  {line}" for line in trim_lines(predictions)]
+    out += [f"  {line}" for line in trim_lines(predictions, guard)]
     out.append(f"  {null_current(lna, predictions)}")
     for label, code in (("the trim's pick", pick), ("the smallest third order", smallest)):
         if code is None or (code == pick and label != "the trim's pick"):
@@ -624,6 +638,7 @@ def summary_lines(summaries: dict) -> list[str]:
 
 def run(name, corners, next_bias):
     folder, lines = prepared(name, next_bias)
+    guard, _ = guard_for(name)
     flag = " --next-bias" if next_bias else ""
     print(f"# made by: python3 sizing/variants.py {name} --corners {','.join(corners)}{flag} "
           f"(model, sparam, noise and power benches, schematic core with the extracted wiring, centred at 2.44 GHz)")
@@ -631,7 +646,7 @@ def run(name, corners, next_bias):
     # one copy a corner, so that the corners' runs share no build folder
     folders = {corner: copy_with([], source=folder) for corner in corners}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        results = dict(zip(corners, pool.map(lambda corner: corner_run(folders[corner], corner), corners)))
+        results = dict(zip(corners, pool.map(lambda corner: corner_run(folders[corner], corner, guard), corners)))
     for corner in corners:
         print("\n".join(results[corner][0]))
     print("\n".join(summary_lines({corner: results[corner][1] for corner in corners})))
@@ -639,11 +654,11 @@ def run(name, corners, next_bias):
         shutil.rmtree(path)
 
 
-def trim_lines(predictions):
+def trim_lines(predictions, guard):
     """The trim's pick and where the third order is smallest."""
     lines = []
     try:
-        code, _ = trim.pick(predictions)
+        code, _ = trim.pick(predictions, guard)
         lines.append(f"trim picks code {code}")
     except trim.TrimError:
         lines.append("trim: no code qualifies")

@@ -41,16 +41,15 @@ def test_rising_and_falling_codes(order):
 
 
 @pytest.mark.parametrize("slopes", [
-    (3.42, 3.0, 3.0),   # fit above the window, the bias taken off
-    (2.65, 3.0, 3.0),   # fit below
+    (3.34, 3.0, 3.0),   # fit above the guarded window
+    (2.75, 3.0, 3.0),   # fit below it, inside 2.7 to 3.3
     (3.0, 2.6, 3.0),    # lower segment below
     (3.0, 3.0, 3.45),   # upper segment above
-    (3.0, 3.42, 3.0),   # lower segment just above, the model's bias taken off
-    (3.0, 3.0, 2.80),   # upper segment just below
-    (3.0, 3.0, 2.75),   # inside 2.7 to 3.3 as predicted, under it less the bias
+    (3.0, 3.336, 3.0),  # lower segment just above
+    (3.0, 3.0, 2.755),  # upper segment just below
 ])
 def test_a_slope_outside_the_window_is_never_picked(slopes):
-    # code 2 has the best IIP3 but one slope outside 2.7 to 3.3: code 3 wins
+    # code 2 has the best IIP3 but one slope outside the guarded window: code 3 wins
     codes = [prediction(k, v) for k, v in enumerate(IIP3)]
     codes[2] = prediction(2, 4.0, *slopes)
     code, lines = trim.pick(codes)
@@ -59,12 +58,44 @@ def test_a_slope_outside_the_window_is_never_picked(slopes):
 
 
 def test_slopes_on_the_edges_qualify():
-    # predicted slopes less the model's bias of 0.11, held to 2.7 to 3.3
-    assert trim.SLOPE_BIAS == 0.11
-    codes = [prediction(0, 1.0, 2.81, 2.81, 2.81), prediction(1, 2.0, 3.41, 3.41, 3.41),
-             prediction(2, 3.0, 3.0, 2.81, 3.41)]
+    # 2.7 and 3.3 less the recorded errors -0.061 and -0.034
+    assert trim.SLOPE_GUARD == (-0.061, -0.034)
+    assert trim.window() == (2.761, 3.334)
+    codes = [prediction(0, 1.0, 2.761, 2.761, 2.761), prediction(1, 2.0, 3.334, 3.334, 3.334),
+             prediction(2, 3.0, 3.0, 2.761, 3.334)]
     assert trim.pick(codes)[0] == 2
     assert trim.pick(codes[:2])[0] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("null", [3, 5])
+def test_guard_excludes_the_null_where_the_model_reads_low(order, null):
+    # The null's code has the best predicted IIP3 and a predicted upper segment
+    # of 3.2, inside 2.7 to 3.3; the model read 0.2 low there, so its two-tone
+    # slope is 3.4. The guard (0, 0.2) holds predictions to 3.1 and takes its
+    # neighbour with the next best IIP3, on either side of the null.
+    iip3 = {k: 9.0 - abs(k - null) for k in range(8)}
+    iip3[null - 1] += 0.3 if null == 3 else 0.0
+    iip3[null + 1] += 0.3 if null == 5 else 0.0
+    codes = [prediction(k, iip3[k], 3.05, 3.0, 3.2 if k == null else 3.08) for k in range(8)][::order]
+    assert trim.pick(codes, guard=(0.0, 0.0))[0] == null
+    code, lines = trim.pick(codes, guard=(0.0, 0.2))
+    assert code == (null - 1 if null == 3 else null + 1)
+    assert "slope outside 2.700 to 3.100" in lines[null]
+
+
+def test_guard_raises_the_lower_edge_where_the_model_reads_high():
+    # the model reads 0.06 high: a predicted 2.74 is a two-tone 2.68
+    codes = [prediction(0, 5.0, 2.74, 2.74, 2.74), prediction(1, 4.0, 2.9, 2.9, 2.9)]
+    assert trim.pick(codes, guard=(0.0, 0.0))[0] == 0
+    assert trim.pick(codes, guard=(-0.06, 0.0))[0] == 1
+
+
+def test_guard_is_the_recorded_sweeps_own():
+    # SLOPE_GUARD is what sizing/slope_guard.py finds in the records of the circuit in ip/
+    sys.path.insert(0, str(ROOT / "sizing"))
+    import slope_guard
+    assert slope_guard.guard(slope_guard.RECORDS["ip"]) == trim.SLOPE_GUARD
 
 
 def test_no_code_qualifies():

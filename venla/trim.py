@@ -8,11 +8,17 @@ and -32 dBm and both its segments lie in 2.7 to 3.3. An IIP3 outside that
 slope window is not a third-order figure (design review, finding 4), so a
 code whose slope leaves it is never picked, however high its IIP3.
 
-The predicted slopes are taken down by SLOPE_BIAS before they are judged.
-Against the two-tone bench the model's slopes read high, never low: by 0 to
-0.18 on the schematic, and by 0.04 to 0.11 on the extracted core at tt in
-the eight-code sweep (``make eight-codes``), most in the segment from -35 to
--32 dBm, where dr swings beyond what the model's polynomials hold.
+The window is guarded by the model's own slope error. Near a deep null of
+the third order the best predicted IIP3 and the steepest slope rise
+together, so the pick sits at the window's edge, and a model that reads the
+slope 0.2 low there would pick a code whose two-tone slope fails. SLOPE_GUARD
+holds the smallest and the largest signed error, two-tone minus model, of
+the three slopes of the worse IM3 product over every code of this circuit's
+recorded eight-code sweeps (python3 sizing/slope_guard.py lists them and
+prints it), and a code qualifies when its predicted slopes lie in
+SLOPE_MIN - low to SLOPE_MAX - high. On the circuit as built the model
+reads high, by 0.034 to 0.061 on the extracted core at tt, so the lower
+edge moves up.
 """
 
 from __future__ import annotations
@@ -24,7 +30,8 @@ from pathlib import Path
 from venla import model
 
 SLOPE_MIN, SLOPE_MAX = 2.7, 3.3
-SLOPE_BIAS = 0.11
+# (smallest, largest) two-tone minus model, from python3 sizing/slope_guard.py (ip)
+SLOPE_GUARD = (-0.061, -0.034)
 CODES = range(8)
 # a va reading outside this range is not a reading of this bias, V
 VA_RANGE = (0.0, 1.5)
@@ -73,18 +80,25 @@ def read_reading(path) -> dict[int, float]:
     return reading
 
 
+def window(guard=SLOPE_GUARD) -> tuple[float, float]:
+    """The predicted slopes' window: SLOPE_MIN to SLOPE_MAX less the model's error at each edge."""
+    low, high = guard
+    return round(SLOPE_MIN - low, 6), round(SLOPE_MAX - high, 6)
+
+
 def slopes(p) -> tuple[float, float, float]:
-    """The fit and both segment slopes of a prediction, less the model's bias."""
-    return tuple(round(s - SLOPE_BIAS, 6) for s in (p.im3_slope, p.im3_slope_lower, p.im3_slope_upper))
+    """The fit and both segment slopes of a prediction."""
+    return p.im3_slope, p.im3_slope_lower, p.im3_slope_upper
 
 
-def slopes_ok(p) -> bool:
-    return all(SLOPE_MIN <= s <= SLOPE_MAX for s in slopes(p))
+def slopes_ok(p, guard=SLOPE_GUARD) -> bool:
+    bottom, top = window(guard)
+    return all(bottom <= s <= top for s in slopes(p))
 
 
-def pick(predictions) -> tuple[int, list[str]]:
+def pick(predictions, guard=SLOPE_GUARD) -> tuple[int, list[str]]:
     """The code with the best predicted IIP3 among those whose three slopes lie
-    in SLOPE_MIN to SLOPE_MAX, and a line on each code and on the choice.
+    in the guarded window, and a line on each code and on the choice.
 
     predictions: model.Prediction objects, as a sequence or as {code: prediction}.
     Raises NoCodeQualifies, whose lines say why, when no code qualifies.
@@ -93,19 +107,21 @@ def pick(predictions) -> tuple[int, list[str]]:
         predictions = list(predictions.values())
     if not predictions:
         raise TrimError("no code was predicted")
+    bottom, top = window(guard)
     lines = []
     qualified = []
     for p in sorted(predictions, key=lambda p: p.code):
-        ok = slopes_ok(p) and math.isfinite(p.iip3_dbm)
-        verdict = "qualifies" if ok else f"slope outside {SLOPE_MIN} to {SLOPE_MAX}"
+        ok = slopes_ok(p, guard) and math.isfinite(p.iip3_dbm)
+        verdict = "qualifies" if ok else f"slope outside {bottom:.3f} to {top:.3f}"
         fit, lower, upper = slopes(p)
-        lines.append(f"code {p.code}: iip3 {p.iip3_dbm:+.2f} dBm, slope less bias {fit:.3f} "
+        lines.append(f"code {p.code}: iip3 {p.iip3_dbm:+.2f} dBm, slope {fit:.3f} "
                      f"({lower:.3f}, {upper:.3f}), {verdict}")
         if ok:
             qualified.append(p)
     if not qualified:
-        lines.append(f"no code qualifies: every code's IM3 slope (the fit or a segment) lies outside "
-                     f"{SLOPE_MIN} to {SLOPE_MAX} once the model's bias of {SLOPE_BIAS} is taken off, so none of their IIP3 figures is a third-order one")
+        lines.append(f"no code qualifies: every code's predicted IM3 slope (the fit or a segment) lies outside "
+                     f"{bottom:.3f} to {top:.3f}, the window {SLOPE_MIN} to {SLOPE_MAX} guarded by the model's "
+                     f"slope error, so none of their IIP3 figures is a third-order one")
         raise NoCodeQualifies(lines)
     best = max(qualified, key=lambda p: p.iip3_dbm)
     lines.append(f"picked code {best.code}: best predicted IIP3 {best.iip3_dbm:+.2f} dBm "
