@@ -145,3 +145,8 @@ The fourth attempt at a trim that moves IIP3 followed the three directions of th
 
 The sink candidate went on to the two-tone benches on the schematic at tt (``python3 sizing/variants.py xsink_06m_l018_st256_c2_18 tt --bench twotone`` and ``--bench eight_codes``). The codes are a lever there: two-tone IIP3 runs from +3.9 dBm at code 0 to +9.4 dBm at code 4, and the pair gives 7.5 dB over auxen low. But the trim's code 4 has its upper product's segment from -35 to -32 dBm at 3.40, out of the window, because the model's slopes read about 0.17 low near the null where the trim assumes them 0.11 high; the best code in the window is 6 (+8.9 dBm); and the model misses the two-tone figure by more than 1 dB at three codes. trim_mc can't run on it: the sink's current enters the characterisation's sweep of ST, whose current then reads 742 uA against the LNA's own 76 uA, and the bench stops every sample. So no candidate is taken, and the circuit stays as built. The sink direction needs the trim's slope bias measured on it, the characterisation to hold the sink apart from the devices it sweeps, and then the transistor-level work of the architecture (layout, extracted eight-code sweeps at three corners, trim_range).
 
+
+Sink current in the characterisation's sweeps
+---------------------------------------------
+
+The DC sweeps of MT, ST and Mcas read the current of the source that held x. With a sink from x to vss (``xsink_06m_l018_st256_c2_18``) that current carried the sink's x / R as well, so ST's current from its sweep read 742 uA against the LNA's own 76 uA and trim_mc stopped every sample. The sink is linear, so it had dropped out of the fitted orders, and the model's figures did not show it. Each sweep now reads its own device's drain current, the sum of its fingers' ids probes, with the sign of its drain-to-source voltage; PSP reports ids of a finger drawn drain to source as it does for a straight one (one finger each way at tt). On the candidate ST's two currents now agree within 0.019 % at every code, and the circuit as built gives the same IIP3 and slopes at every code to the printed digits (model bench, tt, extracted core). The old sweep also held the nanoamperes that MT leaked with its gate at 0 V in ST's sweep: ST's swept current moved by about 1 nA and its output conductance term by at most 0.07 dB.

@@ -46,6 +46,74 @@ def test_st_current_sums_every_finger(tmp_path):
                                        for name in ("x1", "x3", "x7", "x8"))
 
 
+def test_swapped_finger_adds_as_a_straight_one(tmp_path):
+    # PSP's ids runs from the higher channel terminal to the lower, so a
+    # finger drawn drain to source reads as a straight one
+    fingers = fingers_of(tmp_path, N.EXTRACTED)
+    assert characterise.finger_sign("st", "x") == characterise.finger_sign("st", "s") == 1
+    assert characterise.finger_sign("cas", "dr") == characterise.finger_sign("cas", "x") == 1
+    saves, lines, vector = characterise.sweep_current_lines(fingers, "cas")
+    assert vector == "id_cas"
+    assert saves.splitlines() == [f"save @n.xdut.xcore.{name}.nsg13_lv_nmos[ids]" for name in ("x0", "x5")]
+    assert lines.splitlines() == ["let id_cas = 0",
+                                  "let id_cas = id_cas + @n.xdut.xcore.x0.nsg13_lv_nmos[ids]",
+                                  "let id_cas = id_cas + @n.xdut.xcore.x5.nsg13_lv_nmos[ids]"]
+
+
+def sweep_file(path, rows):
+    """A wrdata file of Mcas's sweep: node voltages, id_cas and one finger's capacitances."""
+    probe = "@n.xdut.xcore.x5.nsg13_lv_nmos"
+    names = ["v-sweep"] + [f"v({node})" for node in characterise.NODES.values()] + ["id_cas"]
+    names += [f"{probe}[{c}]" for c in characterise.CAPACITANCES]
+    lines = [" ".join(names)]
+    for x, dr, current in rows:
+        volts = {"gm": 0.0, "ga": 0.0, "s": 0.0, "x": x, "dr": dr, "vcas": 0.9, "va": 0.4}
+        values = [dr] + [volts[name] for name in characterise.NODES] + [current]
+        values += [1e-15] * len(characterise.CAPACITANCES)
+        lines.append(" ".join(f"{v:.12e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+    return probe
+
+
+def test_sweep_current_takes_the_sign_of_vds(tmp_path):
+    path = tmp_path / "sweep_cas.txt"
+    probe = sweep_file(path, [(0.40, 1.10, 2e-3), (0.40, 0.30, 1e-4)])
+    sweep = characterise._sweep(path, "cas", probe, 2, characterise.NODES)
+    column = sweep["columns"].index("i_d")
+    assert [row[column] for row in sweep["rows"]] == [2e-3, -1e-4]
+    # capacitances scale by the count of fingers; the current does not
+    assert sweep["rows"][0][sweep["columns"].index("cgg")] == 2e-15
+    assert "i_x" not in sweep["columns"]
+
+
+def test_sweep_without_its_device_current_fails(tmp_path):
+    path = tmp_path / "sweep_cas.txt"
+    probe = sweep_file(path, [(0.40, 1.10, 2e-3)])
+    path.write_text(path.read_text().replace("id_cas", "i(vhold_x)"))
+    with pytest.raises(SimulationError, match="lacks id_cas"):
+        characterise._sweep(path, "cas", probe, 2, characterise.NODES)
+
+
+def test_sink_stays_out_of_the_swept_currents(tmp_path, monkeypatch):
+    # a DC sink at x: each sweep's current is its own device's fingers, never
+    # the source that holds x, whose current carries the sink's x / R as well
+    path = tmp_path / "cells.spice"
+    path.write_text(N.SINK)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    text = characterise.deck(characterise._case({}), tmp_path)
+    assert "i(vhold_x)" not in text
+    assert "xxsink" not in text
+    marks = ["* MT alone", "* ST alone", "* Mcas alone", 'echo "characterisation done"']
+    sections = [text[text.index(a):text.index(b)] for a, b in zip(marks, marks[1:])]
+    for section, branch, device in zip(sections, ("mt", "st", "cas"), ("xmt", "xst", "xmc")):
+        written = next(line for line in section.splitlines() if f"sweep_{branch}.txt" in line).split()
+        assert f"id_{branch}" in written
+        assert not any(word.startswith("i(") for word in written)
+        sums = [line.strip() for line in section.splitlines() if line.strip().startswith(f"let id_{branch} ")]
+        assert sums == [f"let id_{branch} = 0",
+                        f"let id_{branch} = id_{branch} + @n.xdut.xcore.{device}.nsg13_lv_nmos[ids]"]
+
+
 def test_cts_current_sums_both_orientations(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(N.EXTRACTED)

@@ -237,6 +237,17 @@ def test_missing_or_garbled_sweep(tmp_path, damage, message):
         model.predict(model.load(path), 4)
 
 
+def test_old_sweep_of_the_x_source_is_refused(tmp_path):
+    # older characterisations read the source holding x (i_x), which a sink at x enters
+    path = C.characterisation(tmp_path, currents={"mt": cubic()}, transfers=C.amplifier(G1))
+    data = json.loads(path.read_text())
+    for sweep in data["sweeps"].values():
+        sweep["columns"][sweep["columns"].index("i_d")] = "i_x"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="no device current i_d.*run the characterisation again"):
+        model.load(path)
+
+
 def test_unknown_code(tmp_path):
     c = model.load(C.characterisation(tmp_path, currents={"mt": cubic()}, transfers=C.amplifier(G1)))
     with pytest.raises(model.ModelError, match="no operating point 5"):

@@ -17,17 +17,19 @@ the environment gives, and in that one session:
    design review: a mismatch sample is swept on the instance it trims):
 
    - MT: gm, x and s held and swept, ga and vcas held at 0 V, so ST and Mcas
-     are off and the x source carries MT's drain current alone;
+     are off;
    - ST: ga, x and s held and swept (sa, when present, held at s), gm and
      vcas at 0 V; ga spans every operating point's va, so each code's
      coefficients come from this one sweep, taken at that code's own
      operating point;
-   - Mcas: vcas, dr and x held and swept, gm and ga at 0 V, so the x source
-     carries Mcas's drain current alone.
+   - Mcas: vcas, dr and x held and swept, gm and ga at 0 V.
 
-   At each point of a sweep the swept device also reports its capacitances
-   (intrinsic, overlap and junction), from which venla.model integrates its
-   terminal charges.
+   Each sweep reads the swept device's own drain current, the sum of its
+   fingers' device probes, never the current of a holding source: anything
+   else on a held node (a DC sink from x to vss, leakage of the devices
+   switched off) stays out of it. At each point the swept device also
+   reports its capacitances (intrinsic, overlap and junction), from which
+   venla.model integrates its terminal charges.
 
 For venla.nf, each operating point also records PSP's drain thermal noise
 density sid and g_m of one finger of MT, ST and Mcas (op_KEY_noise.txt),
@@ -82,7 +84,19 @@ NODE_IN = "xdut.in"
 # instance a finger, some drawn with drain and source swapped) read alike.
 # A device is known by its gate net and, for Mcas, its drain.
 BRANCHES = {"mt": ("gm", "x"), "st": ("ga", "x"), "cas": ("vcas", "dr")}
+# each device's drain and source among NODES (ST's source is sa when it has one)
+CHANNELS = {"mt": ("x", "s"), "st": ("x", "s"), "cas": ("dr", "x")}
 PROBE = "@n.xdut.xcore.{}.nsg13_lv_nmos"
+# PSP reports ids from whichever channel terminal sits higher to the lower
+# one, so it is never negative, and a finger drawn with drain and source
+# swapped reads the same ids as a straight one at the same bias (one straight
+# and one swapped 2 um finger at tt, x 0.7 V, s 0.3 V, gate 0.55 V: 9.881358e-9 A
+# each; with x at 0.1 V, under s, both again read +2.361040e-6 A). So every
+# finger adds its ids with the sign +1, whichever way it is drawn, and the
+# sum takes the sign of the device's drain-to-source voltage when it is read.
+FINGER_SIGN = {"straight": 1, "swapped": 1}
+# the vector that holds a swept device's own drain current
+SWEPT_CURRENT = "id_{}"
 
 
 def core_transistors(netlist: Path) -> list[tuple[str, str, str, str]]:
@@ -165,11 +179,33 @@ def noise_probe_lines(fingers: dict) -> tuple[str, str]:
     return "\n".join(lines), " ".join(names)
 
 
+def finger_sign(branch: str, drain: str) -> int:
+    """The sign with which a finger's ids adds to its device's drain current
+    (FINGER_SIGN): drain is the net on the finger's own drain terminal."""
+    return FINGER_SIGN["straight" if drain == BRANCHES[branch][1] else "swapped"]
+
+
+def current_sum_lines(fingers: dict, branch: str, vector: str) -> str:
+    """Control lines that sum the ids of a device's fingers, and no other
+    device's, into vector."""
+    lines = [f"let {vector} = 0"]
+    for name, drain in fingers[branch]:
+        sign = "+" if finger_sign(branch, drain) > 0 else "-"
+        lines.append(f"let {vector} = {vector} {sign} {PROBE.format(name)}[ids]")
+    return "\n".join(lines)
+
+
 def st_current_lines(fingers: dict) -> str:
     """Control lines that sum ST's fingers' drain currents into st_current."""
-    lines = ["let st_current = 0"]
-    lines += [f"let st_current = st_current + {PROBE.format(name)}[ids]" for name, _ in fingers["st"]]
-    return "\n".join(lines)
+    return current_sum_lines(fingers, "st", "st_current")
+
+
+def sweep_current_lines(fingers: dict, branch: str) -> tuple[str, str, str]:
+    """(save lines of the ids probes of a device's fingers, control lines that
+    sum them into its swept current after a sweep, that vector's name)."""
+    vector = SWEPT_CURRENT.format(branch)
+    saves = "\n".join(f"save {PROBE.format(name)}[ids]" for name, _ in fingers[branch])
+    return saves, current_sum_lines(fingers, branch, vector), vector
 
 
 def cts_current_lines(netlist: Path) -> str:
@@ -289,8 +325,20 @@ def deck(case: dict, folder: Path) -> str:
             lines.append("destroy all")
         points.append("\n".join(lines))
 
-    def sweep_columns(branch):
-        return f"{nodes} i(vhold_x) " + " ".join(f"{devices[branch][0]}[{c}]" for c in CAPACITANCES)
+    # each sweep saves the node voltages, its device's fingers' ids and one
+    # finger's capacitances, and writes the fingers' sum as its current
+    currents = {branch: sweep_current_lines(fingers, branch) for branch in BRANCHES}
+
+    def capacitances(branch):
+        return " ".join(f"{devices[branch][0]}[{c}]" for c in CAPACITANCES)
+
+    def sweep_saves(branch):
+        return f"save {nodes} {capacitances(branch)}\n{currents[branch][0]}"
+
+    def sweep_write(branch):
+        _, lines, vector = currents[branch]
+        lines = f"{lines}\nwrdata {folder}/sweep_{branch}.txt {nodes} {vector} {capacitances(branch)}"
+        return lines.replace("\n", "\n  ")
 
     n = NODES
     # ST's own source is held with s in ST's sweep and let go with it for Mcas's
@@ -338,7 +386,7 @@ set xc_list = ( $&xc_vals )
 set appendwrite
 
 * MT alone: ST and Mcas off
-save {sweep_columns('mt')}
+{sweep_saves('mt')}
 {_hold('ga', '0')}
 {_hold('vcas', '0')}
 {_hold('gm', '$gm_lo')}
@@ -347,22 +395,22 @@ save {sweep_columns('mt')}
 foreach sv $s_list
   alter vhold_s dc = $sv
   dc vhold_gm $gm_lo $gm_hi {GATE_STEP} vhold_x $x_lo $x_hi {X_STEP}
-  wrdata {folder}/sweep_mt.txt {sweep_columns('mt')}
+  {sweep_write('mt')}
   destroy all
 end
 
 * ST alone: MT and Mcas off
-save {sweep_columns('st')}
+{sweep_saves('st')}
 {_hold('gm', '0')}{aux_hold}
 foreach sv $s_list
   alter vhold_s dc = $sv{aux_step}
   dc vhold_ga $ga_lo $ga_hi {GATE_STEP} vhold_x $x_lo $x_hi {X_STEP}
-  wrdata {folder}/sweep_st.txt {sweep_columns('st')}
+  {sweep_write('st')}
   destroy all
 end
 
 * Mcas alone: MT and ST off, s free
-save {sweep_columns('cas')}
+{sweep_saves('cas')}
 {_hold('ga', '0')}
 alter rhold_s = 1e12{aux_free}
 {_hold('vcas', '$vc_lo')}
@@ -370,7 +418,7 @@ alter rhold_s = 1e12{aux_free}
 foreach xv $xc_list
   alter vhold_x dc = $xv
   dc vhold_vcas $vc_lo $vc_hi {VCAS_STEP} vhold_dr $dr_lo $dr_hi {DR_STEP}
-  wrdata {folder}/sweep_cas.txt {sweep_columns('cas')}
+  {sweep_write('cas')}
   destroy all
 end
 echo "characterisation done"
@@ -443,16 +491,33 @@ def _noise(folder: Path, key: int) -> dict:
     return record
 
 
-def _sweep(path: Path, probe: str, count: int, nodes: dict) -> dict:
-    """A device's sweep, its one finger's capacitances scaled to all its fingers."""
+def channel(branch: str, nodes: dict) -> tuple[str, str]:
+    """A device's drain and source among nodes: ST's source is sa when present."""
+    drain, source = CHANNELS[branch]
+    if branch == "st" and AUX_SOURCE in nodes:
+        source = AUX_SOURCE
+    return drain, source
+
+
+def _sweep(path: Path, branch: str, probe: str, count: int, nodes: dict) -> dict:
+    """A device's sweep: node voltages, its own drain current i_d (drain net to
+    source net, the fingers' ids given the sign of the drain-to-source
+    voltage), and its one finger's capacitances scaled to all its fingers."""
     names, rows = _table(path)
     columns = {f"v({node})": name for name, node in nodes.items()}
-    columns["i(vhold_x)"] = "i_x"
+    columns[SWEPT_CURRENT.format(branch)] = "i_d"
     columns.update({f"{probe}[{c}]": c for c in CAPACITANCES})
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise SimulationError(f"{path.name} lacks {', '.join(missing)}")
     keep = [i for i, name in enumerate(names) if name in columns]
     scale = [count if columns[names[i]] in CAPACITANCES else 1 for i in keep]
-    return {"columns": [columns[names[i]] for i in keep],
-            "rows": [[r[i] * k for i, k in zip(keep, scale)] for r in rows]}
+    drain, source = (names.index(f"v({nodes[n]})") for n in channel(branch, nodes))
+    result = []
+    for r in rows:
+        direction = 1.0 if r[drain] >= r[source] else -1.0
+        result.append([r[i] * (direction if columns[names[i]] == "i_d" else k) for i, k in zip(keep, scale)])
+    return {"columns": [columns[names[i]] for i in keep], "rows": result}
 
 
 # the case
@@ -532,7 +597,7 @@ def run(folder: Path, **case) -> Path:
         "output": "current into the source holding x" if spec["x_held"] else "voltage at rfout",
         "fingers": {branch: len(found) for branch, found in fingers.items()},
         "points": points,
-        "sweeps": {branch: _sweep(folder / f"sweep_{branch}.txt", *representatives(fingers)[branch], nodes)
+        "sweeps": {branch: _sweep(folder / f"sweep_{branch}.txt", branch, *representatives(fingers)[branch], nodes)
                    for branch in BRANCHES},
         "reading": READING,
         "seconds": round(seconds, 2),

@@ -397,8 +397,12 @@ def load(path) -> Characterisation:
             column = {name: rows[:, columns.index(name)] for name in columns}
             d, g, s = (column[ends[t]] for t in "dgs")
             coordinates = np.column_stack([g - s, d - s, -s])
-            # the x source delivers the pair's drain current and takes Mcas's
-            current = column["i_x"] * (1.0 if device == "cas" else -1.0)
+            if "i_d" not in column:
+                # written when the sweeps read the current of the source that
+                # held x, which carries whatever else sits on x
+                raise ModelError(f"{path}: the {device} sweep holds no device current i_d; it was written "
+                                 f"by an older venla.characterise (column i_x), so run the characterisation again")
+            current = column["i_d"]
             sweeps[device] = Sweep(coordinates, current, charge_gradients(column))
         characterisation = Characterisation(
             path=path, corner=dict(data.get("corner", {})), case=dict(data["case"]),

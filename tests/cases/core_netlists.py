@@ -45,3 +45,10 @@ xst s ga x vss sg13_lv_nmos w=160u l=0.13u ng=80
 xmc dr vcas x vss sg13_lv_nmos w=800u l=0.13u ng=200
 .ends venla_core
 """
+
+# a sink candidate: an rppd from x to vss after CTs, and a 0.18 um Mcas
+SINK = SCHEMATIC.replace(
+    "xmc dr vcas x vss sg13_lv_nmos w=800u l=0.13u ng=200",
+    "xmc dr vcas x vss sg13_lv_nmos w=1232u l=0.18u ng=308").replace(
+    "xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8\n",
+    "xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8\nxxsink x vss vss rppd w=4u l=10u\n")

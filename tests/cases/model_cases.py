@@ -56,7 +56,7 @@ def zero(vgs, vds, vbs):
 
 
 def _sweep(device: str, current, capacitances: dict, op: dict, nodes=NODES) -> dict:
-    """Rows of node voltages, i_x and capacitances on the sweep grid of the device."""
+    """Rows of node voltages, the device's drain current i_d and capacitances on the sweep grid of the device."""
     aux = AUX in nodes
     d, g, s = TERMINALS[device][:2] + ((AUX,) if aux and device == "st" else TERMINALS[device][2:])
     centre = (op[g] - op[s], op[d] - op[s], -op[s])
@@ -66,7 +66,7 @@ def _sweep(device: str, current, capacitances: dict, op: dict, nodes=NODES) -> d
         axes = {g: np.arange(-6, 7) * 0.010, "x": np.arange(-2, 3) * 0.025, "s": np.arange(-2, 3) * 0.010}
     names = list(axes)
     column_nodes = list(nodes)
-    columns = list(nodes) + ["va", "i_x"] + list(CAPACITANCES)
+    columns = list(nodes) + ["va", "i_d"] + list(CAPACITANCES)
     rows = []
     for a in axes[names[0]]:
         for b in axes[names[1]]:
@@ -79,7 +79,7 @@ def _sweep(device: str, current, capacitances: dict, op: dict, nodes=NODES) -> d
                 u = (nodes[g] - nodes[s] - centre[0], nodes[d] - nodes[s] - centre[1], -nodes[s] - centre[2])
                 i = float(current(*u))
                 caps = {k: float(f(*u)) for k, f in capacitances.items()}
-                row = [nodes[n] for n in column_nodes] + [nodes["va"], i if device == "cas" else -i]
+                row = [nodes[n] for n in column_nodes] + [nodes["va"], i]
                 row += [caps.get(k, 0.0) for k in CAPACITANCES]
                 rows.append(row)
     return {"columns": columns, "rows": rows}
