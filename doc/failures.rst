@@ -150,3 +150,8 @@ Sink current in the characterisation's sweeps
 ---------------------------------------------
 
 The DC sweeps of MT, ST and Mcas read the current of the source that held x. With a sink from x to vss (``xsink_06m_l018_st256_c2_18``) that current carried the sink's x / R as well, so ST's current from its sweep read 742 uA against the LNA's own 76 uA and trim_mc stopped every sample. The sink is linear, so it had dropped out of the fitted orders, and the model's figures did not show it. Each sweep now reads its own device's drain current, the sum of its fingers' ids probes, with the sign of its drain-to-source voltage; PSP reports ids of a finger drawn drain to source as it does for a straight one (one finger each way at tt). On the candidate ST's two currents now agree within 0.019 % at every code, and the circuit as built gives the same IIP3 and slopes at every code to the printed digits (model bench, tt, extracted core). The old sweep also held the nanoamperes that MT leaked with its gate at 0 V in ST's sweep: ST's swept current moved by about 1 nA and its output conductance term by at most 0.07 dB.
+
+Sizing sweeps at tight tolerances
+---------------------------------
+
+At ngspice's default tolerances the g5 that ``make sizing`` printed for ST changed sign from one column to the next (tt: +872, -3338, +2702, -646, -6309 mA/V5 at 20 to 100 uA; design review, finding 38). The gm/ID sweeps now run at reltol 1e-7 and vntol 1e-10, and tt reads +872, -144, -1292, -1992, -2187 mA/V5, with the sizes unchanged. abstol 1e-16 did not serve: once a sweep's top reaches milliamperes Newton fails and falls through gmin and source stepping (24 failed steppings in MT's 64 um sweep at tt, and 1e-15 failed on Mcas's sweep, which reaches 0.26 A). At 1e-14 every sweep converges, and g5/g3 reads the same to three decimals as at 1e-16 where 1e-16 converges (a 2 um finger and the 64 um device at tt). A sweep whose log shows a failed stepping now stops the script.

@@ -9,6 +9,13 @@ from scipy.signal import savgol_filter
 from kit import columns, run
 
 STEP = 2e-3
+# At ngspice's default reltol of 1e-3 the fifth derivative of a finger's
+# current changes sign at random and g4 is barely better; at reltol 1e-7 the
+# 2 mV sweep gives a smooth g5. abstol 1e-16 fails Newton (gmin and source
+# stepping) once the sweep's top reaches milliamperes, and 1e-15 at Mcas's
+# 0.26 A; 1e-14 runs clean everywhere and gives the same g5/g3 to three
+# decimals as 1e-16 where 1e-16 converges (a 2 um finger, and 64 um, at tt).
+OPTIONS = "reltol=1e-7 abstol=1e-14 vntol=1e-10"
 
 
 @dataclass
@@ -36,6 +43,7 @@ vd d 0 {polarity * (vds + vsb)}
 vg g 0 0
 vs s 0 {polarity * vsb}
 xm d g s 0 {device} w={width} l={length} ng={fingers}
+.options {OPTIONS}
 .control
 dc vg {polarity * vsb} {polarity * (1.3 + vsb)} {polarity * STEP}
 wrdata sweep.txt {'-' if polarity > 0 else ''}i(vd)

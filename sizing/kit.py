@@ -19,7 +19,9 @@ CORNERS = {
     "ff_hot": ("ff", 1.32, 85, "bcs"),
 }
 
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
+# a sweep point whose gmin or source stepping failed is not a converged one
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|stepping failed",
+                     re.I | re.M)
 
 
 def header(corner):
