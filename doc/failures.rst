@@ -155,3 +155,8 @@ Sizing sweeps at tight tolerances
 ---------------------------------
 
 At ngspice's default tolerances the g5 that ``make sizing`` printed for ST changed sign from one column to the next (tt: +872, -3338, +2702, -646, -6309 mA/V5 at 20 to 100 uA; design review, finding 38). The gm/ID sweeps now run at reltol 1e-7 and vntol 1e-10, and tt reads +872, -144, -1292, -1992, -2187 mA/V5, with the sizes unchanged. abstol 1e-16 did not serve: once a sweep's top reaches milliamperes Newton fails and falls through gmin and source stepping (24 failed steppings in MT's 64 um sweep at tt, and 1e-15 failed on Mcas's sweep, which reaches 0.26 A). At 1e-14 every sweep converges, and g5/g3 reads the same to three decimals as at 1e-16 where 1e-16 converges (a 2 um finger and the 64 um device at tt). A sweep whose log shows a failed stepping now stops the script.
+
+Sink in the layout script
+-------------------------
+
+The layout script read every x line of venla_core as a four-terminal MOS and stopped with IndexError on a sink candidate's ``xxsink x vss vss rppd`` (design review, finding 41), so ``make layout`` failed in the candidate's copy and ``sizing/variants.py NAME --bench BENCH`` stopped there. It now reads an rppd as its two ends and its substrate and draws it as the kit's rppd PCell draws one stripe, upright right of the ring beside the Mcas rows: its top head on the top Mcas row's x bus through Metal2, its bottom head on the ring by a Metal1 strap. Drawn for the candidate's Mcas (1232 um, 0.18 um, 308 fingers), the dr trunk then failed its assert, because its fixed 3 um of Metal3 carries 6 mA and Mcas carries MT's and ST's 5.94 mA plus the sink's 0.87 mA (x at 0.5 V over 230 ohm/sq, 4 x 10 um). Each trunk is now as tall as its net's current needs, 3 um at least. On a copy with the sink and that Mcas, ``signoff run signoff/venla_core.toml`` passes DRC and LVS, the sink extracted as ``rppd l=10u w=4u`` from x to vss. The circuit as built draws the same polygons as before (KLayout XOR of the two GDS, 19 layers, no difference).

@@ -15,7 +15,10 @@ to top:
     Mcas rows  Mcas; CTr, CTm's cascode replica, at the centre of the first
     dr trunk (Metal3)
 
-so MT, ST, CTm, the DAC reference and CTs share one centroid.  Each island of fingers has a
+so MT, ST, CTm, the DAC reference and CTs share one centroid.  A DC sink
+from x to vss, an rppd line in the netlist, stands upright outside the ring
+to the right of the Mcas rows: its top head joins the top Mcas row's x bus
+on Metal2, its bottom head the ring on Metal1.  Each island of fingers has a
 poly dummy on the field at either end, and a ptap strip under it; the
 strips and two side columns make the vss ring.  Sources and drains go up
 Metal1 strips to two Metal2 buses over each row, and Metal3 straps join
@@ -26,8 +29,11 @@ track G2 over an island whose gate net is not the row's.
 
 Device geometry follows the kit's nmos PCell (sg13g2_pycell_lib/ihp/
 nmos_code.py): 0.16 um contacts 0.07 um inside Activ and 0.11 um from
-GatPoly, a 0.18 um poly end cap.  Layer numbers are those of sg13g2.lyp,
-rule values those of the KLayout DRC deck.
+GatPoly, a 0.18 um poly end cap.  The sink follows its rppd PCell
+(rppd_code.py, one straight stripe, square contacts): a PolyRes body under
+SalBlock, GatPoly heads with a row of contacts 0.2 um from the SalBlock,
+pSD and EXTBlock over all.  Layer numbers are those of sg13g2.lyp, rule
+values those of the KLayout DRC deck.
 """
 import math
 import re
@@ -37,6 +43,7 @@ import gdstk
 
 # GDS layer, datatype (sg13g2.lyp)
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+SALBLOCK, EXTBLOCK, POLYRES = (28, 0), (111, 0), (128, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
@@ -78,14 +85,23 @@ RING_W = 0.36         # ptap side columns of the ring
 RING_SP = 0.50        # ring to the widest row: clears the end dummy's pad (Gat.d, Cnt.e, M1.b)
 STRAP_W = {"sd": 1.0, "x": 0.71, "special": 0.4}   # x: two Via2 columns
 STRAP_GAP = 0.80      # x straps stand this far from the s and dr straps
-TRUNK_H = 3.0
+TRUNK_H = 3.0         # at least: a trunk carries its net's whole current at J_MX
 EDGE_W = 0.6
 
 # DC maxima for electromigration, mA: the architecture's budgets (MT 5 mA,
 # ST 0.4 mA at code 7, iref 0.1 mA, the DAC reference 1 mA) with 10% margin;
-# Mcas carries MT + ST.
+# Mcas carries MT + ST, and a sink's current when there is one.
 CURRENT_MA = {"mt": 5.5, "st": 0.44, "mc": 5.94, "cm": 0.11, "cr": 0.11, "cs": 0.03, "ref": 1.1}
 J_M1, J_MX, J_VIA = 1.0, 2.0, 0.4   # mA/um, mA/um, mA a cut (kit tech LEF)
+
+# the sink's DC maximum: x at most 0.5 V (0.42 V at tt) over its body at
+# the fast corner's 234 ohm/sq, less 1 % for -20 C
+SINK_X_MAX, SINK_RSH_MIN = 0.5, 230.0
+J_RPPD, I_RPPD_CONT = 1.2, 0.3      # mA/um of width, mA a contact (rppdG2_ipspec, _ikspec)
+# rppd PCell: heads, SalBlock and implants (Sal.e, Cnt.d, Rppd.b, Sal.c, rppd_met_over_cont)
+RES_SAL_CNT, RES_POLY_OV, RES_PSD_OV, RES_SAL_OV, RES_M1_OV = 0.2, 0.07, 0.18, 0.2, 0.07
+RES_HEAD = RES_SAL_CNT + CNT + RES_POLY_OV   # GatPoly beyond the body, 0.43 um
+RES_RING_SP = 1.0     # SalBlock to the ring's pSD, over Sal.d and pSD.d
 
 
 def snap(v):
@@ -147,7 +163,8 @@ def si(value):
 
 
 def read_devices(path, subckt="venla_core"):
-    """The x... lines of the subcircuit: d g s b, model, w and l in um, ng."""
+    """The x... lines of the subcircuit: MOS as d g s b, model, w and l in
+    um, ng; an rppd as its two ends a b, its substrate sub, w and l in um."""
     lines, inside, devices = [], False, {}
     for raw in open(path):
         line = raw.split("$")[0].rstrip()
@@ -165,6 +182,12 @@ def read_devices(path, subckt="venla_core"):
             params = dict(w.lower().split("=") for w in words if "=" in w)
             pos = [w for w in words[1:] if "=" not in w]
             name = words[0].lower()[1:]
+            if pos[-1].lower() == "rppd":
+                assert len(pos) == 4, f"x{name}: an rppd is a b sub rppd"
+                assert int(params.get("b", 0)) == 0, f"x{name}: a bent rppd is not drawn"
+                devices[name] = dict(name=name, a=pos[0], b=pos[1], sub=pos[2], model="rppd",
+                                     w=si(params["w"]) * 1e6, l=si(params["l"]) * 1e6)
+                continue
             devices[name] = dict(name=name, d=pos[0], g=pos[1], s=pos[2], b=pos[3], model=pos[4],
                                  w=si(params["w"]) * 1e6, l=si(params["l"]) * 1e6,
                                  ng=int(params.get("ng", 1)))
@@ -193,7 +216,7 @@ class Island:
         self.pitch = CNT + 2 * CNT_GATE + self.L
         self.width = 2 * CNT_ACT + CNT + n * self.pitch
         # an inner strip takes two fingers' current (M1 at J_M1, Via1 at J_VIA)
-        self.i_finger = CURRENT_MA[dev["name"]] / dev["ng"]
+        self.i_finger = dev["ma"] / dev["ng"]
         self.strip_ov = max(0.0, math.ceil((2 * self.i_finger / J_M1 - CNT) / 2 / GRID) * GRID)
 
     def place(self, x0, y0, W):
@@ -275,6 +298,7 @@ class Row:
         gap = max(M2_SP, snap(BUS_GAP * self.W))
         h = min(BUS_H, snap((self.W + BUS_TOP - BUS_BOT - gap) / 2))
         self.busy = {"A": (BUS_BOT, BUS_BOT + h), "B": (self.W + BUS_TOP - h, self.W + BUS_TOP)}
+        self.extra = {}   # net -> mA that leaves the row on a bus of its own (the sink)
 
     def place(self, xc, y0):
         self.y0 = y0
@@ -304,7 +328,8 @@ class Row:
 
     def current(self, net):
         """DC maximum of net through this row's buses, mA."""
-        return sum(i.i_finger * i.n for i in self.islands if net in i.nets and not i.special)
+        return (sum(i.i_finger * i.n for i in self.islands if net in i.nets and not i.special)
+                + self.extra.get(net, 0.0))
 
     def draw(self, lay, left, right):
         y, W, L = self.y0, self.W, self.L
@@ -357,6 +382,55 @@ class Row:
             lay.rect(CONT, x, a + CNT_ACT, x + CNT, a + CNT_ACT + CNT)
 
 
+def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y):
+    """The rppd sink, upright right of the ring: its top head on row's x bus
+    (Metal2, side A) through a Via1 array, its bottom head on the ring's
+    right column by a Metal1 strap.  As the rppd PCell draws one stripe:
+    the PolyRes body under SalBlock (Sal.c beyond it across), GatPoly heads
+    of RES_HEAD with square contacts RES_SAL_CNT from the SalBlock (Rppd.c),
+    pSD and EXTBlock RES_PSD_OV around the poly (Rppd.b, Rppd.d)."""
+    w, l = sink["w"], sink["l"]
+    assert w * J_RPPD >= ma, f"x{sink['name']}: {w:g} um of rppd for {ma:.2f} mA"
+    pieces = [(a, b) for side, a, net, b in row.bus if side == "A"]
+    xa, xb = max(pieces, key=lambda p: p[1])
+    assert next(net for side, a, net, b in row.bus if side == "A" and b == xb) == x, "x is not the last bus on side A"
+    band = (row.y0 + row.busy["A"][0], row.y0 + row.busy["A"][1])
+    x0, x1 = ring_x1 + RES_RING_SP + RES_SAL_OV, ring_x1 + RES_RING_SP + RES_SAL_OV + w
+    m0, m1 = x0 + RES_POLY_OV - 0.05, x1 - RES_POLY_OV + 0.05    # the PCell's Metal1, 0.05 um over the contacts
+    top = band[0] - RES_SAL_CNT - CNT - RES_M1_OV                 # the top pad's Metal1 meets the band
+    bot = top - l
+    # body
+    lay.rect(POLYRES, x0, bot, x1, top)
+    for layer in (SALBLOCK, EXTBLOCK):
+        lay.rect(layer, x0 - RES_SAL_OV, bot, x1 + RES_SAL_OV, top)
+    lay.rect(PSD, x0 - RES_PSD_OV, bot, x1 + RES_PSD_OV, top)
+    # heads, contacts spread as the PCell's
+    n = max(1, int((w - 2 * RES_POLY_OV + CNT_SP) / (CNT + CNT_SP) + 1e-6))
+    spare = snap((w - 2 * RES_POLY_OV - n * (CNT + CNT_SP) + CNT_SP) / 2)
+    assert n * I_RPPD_CONT >= ma, f"x{sink['name']}: {n} contacts a head for {ma:.2f} mA"
+    pads = []
+    for edge, d in ((top, 1), (bot, -1)):
+        lay.rect(GATPOLY, x0, edge, x1, edge + d * RES_HEAD)
+        for layer in (PSD, EXTBLOCK):
+            lay.rect(layer, x0 - RES_PSD_OV, edge, x1 + RES_PSD_OV, edge + d * (RES_HEAD + RES_PSD_OV))
+        c0 = edge + d * RES_SAL_CNT
+        for i in range(n):
+            cx = x0 + RES_POLY_OV + spare + i * (CNT + CNT_SP)
+            lay.rect(CONT, cx, c0, cx + CNT, c0 + d * CNT)
+        pads.append((c0 - d * RES_M1_OV, c0 + d * (CNT + RES_M1_OV)))
+    # x: the top pad's Metal1 up through the band, Via1 there, Metal2 back to the bus
+    lay.rect(METAL[1], m0, pads[0][0], m1, band[1])
+    cuts = lay.vias(1, m0, band[0], m1, band[1])
+    assert cuts * J_VIA >= ma, f"x{sink['name']}: {cuts} Via1 for {ma:.2f} mA"
+    assert (band[1] - band[0]) * J_MX >= ma, f"x{sink['name']}: the Metal2 to x is too narrow"
+    lay.rect(METAL[2], xb - VIA_W, band[0], m1, band[1])
+    # vss: a Metal1 strap from under the bottom pad to the ring's right column
+    strap = max(ma / J_M1, RES_M1_OV * 2 + CNT)
+    lo = pads[1][0] - strap
+    assert ring_y[0] <= lo, f"x{sink['name']}: reaches under the ring"
+    lay.rect(METAL[1], ring_x1 - RING_W, lo, m1, pads[1][0])
+
+
 # ---------------------------------------------------------------- floorplan
 def st_row(st, cs, n_st, n_left, n_right, nets, conn_st, conn_cs):
     """ST with CTs islands at a quarter and three quarters of the row; a
@@ -383,6 +457,8 @@ def st_row(st, cs, n_st, n_left, n_right, nets, conn_st, conn_cs):
 
 
 def build(devices, out):
+    sinks = [d for d in devices.values() if d["model"] == "rppd"]
+    devices = {k: d for k, d in devices.items() if d["model"] != "rppd"}
     mt, st, mc, cm, cr, cs, rf = (devices[k] for k in ("mt", "st", "mc", "cm", "cr", "cs", "ref"))
     s, x, dr, vss = mt["s"], mt["d"], mc["d"], mt["b"]
     gm, ga, vcas, vb, va, xr, ref = mt["g"], st["g"], mc["g"], cm["g"], cs["g"], cm["d"], rf["d"]
@@ -391,6 +467,15 @@ def build(devices, out):
     assert (cm["s"], cs["s"], cs["d"], rf["g"], rf["s"]) == (vss, vss, va, vb, vss)
     assert rf["ng"] % 2 == 0 and math.isclose(rf["w"] / rf["ng"], cm["w"] / cm["ng"]), "the DAC reference: CTm's fingers, half each side"
     assert all(d["b"] == vss for d in devices.values()), "lv NMOS bodies are the substrate, vss"
+    assert len(sinks) <= 1, "one rppd at most, the sink from x to vss"
+    sink = sinks[0] if sinks else None
+    sink_ma = 0.0
+    if sink:
+        assert {sink["a"], sink["b"]} == {x, vss} and sink["sub"] == vss, f"x{sink['name']}: a sink from x to vss"
+        assert min(sink["w"], sink["l"]) >= 0.5, f"x{sink['name']}: under 0.5 um (Rppd.a)"
+        sink_ma = 1e3 * SINK_X_MAX / (SINK_RSH_MIN * sink["l"] / sink["w"])
+    for d in devices.values():
+        d["ma"] = CURRENT_MA[d["name"]] + (sink_ma if d is mc else 0.0)
 
     # transconductor rows ST, MT, ST on one centroid: CTs fingers dealt to
     # the quarters A-left, B-right, A-right, B-left in turn, CTm at the centre
@@ -436,6 +521,9 @@ def build(devices, out):
     ring_x1 = max(r.x1 for r in rows) + RING_SP + RING_W
     edge_l, edge_r = ring_x0 - 0.6 - EDGE_W, ring_x1 + 0.6 + EDGE_W
     lay = Layout("venla_core")
+    if sink:
+        # the sink's current reaches its bus through the top row's x straps
+        rows[-1].extra[x] = sink_ma
 
     # ring: a ptap under every row, one over the last, two side columns
     for r in rows:
@@ -450,6 +538,8 @@ def build(devices, out):
             yy = snap(y_lo + CNT_ACT + j * (CNT + CNT_SP))
             lay.rect(CONT, a + (RING_W - CNT) / 2, yy, a + (RING_W + CNT) / 2, yy + CNT)
     lay.label(1, vss, ring_x0, y_lo, ring_x0 + RING_W, y_lo + RING_W)
+    if sink:
+        draw_sink(lay, sink, sink_ma, rows[-1], x, ring_x1, (y_lo, y_hi))
 
     # devices and gate straps; gm and vcas leave left, ga right
     exits = {gm: (edge_l, None), vcas: (edge_l, None), ga: (None, edge_r)}
@@ -461,9 +551,11 @@ def build(devices, out):
     m1 = rows[1]
     va_band = (m1.y0 + 0.1, m1.y0 + 0.6)          # va leaves on Metal4 here
     ref_band = (m1.y0 + 0.9, m1.y0 + 1.3)         # and ref here, to the left
-    trunk_s = (rows[0].y0 + TAP[0] - 0.6 - TRUNK_H, rows[0].y0 + TAP[0] - 0.6)
+    trunk_h = {net: max(TRUNK_H, 10 * GRID * math.ceil(sum(r.current(net) for r in rs) / J_MX / (10 * GRID) - 1e-9))
+               for net, rs in ((s, lower), (dr, upper))}
+    trunk_s = (rows[0].y0 + TAP[0] - 0.6 - trunk_h[s], rows[0].y0 + TAP[0] - 0.6)
     top_tap = rows[-1].y0 + rows[-1].W + ROW_GAP + TAP[1]
-    trunk_d = (top_tap + 0.6, top_tap + 0.6 + TRUNK_H)
+    trunk_d = (top_tap + 0.6, top_tap + 0.6 + trunk_h[dr])
     reach = {s: (lower, trunk_s), dr: (upper, trunk_d), x: (rows, None),
              va: ([rows[0], rows[2]], va_band), vb: ([rows[1], rows[3]], None), xr: ([rows[1], rows[3]], None),
              ref: ([rows[1]], ref_band)}
@@ -550,7 +642,7 @@ def build(devices, out):
                 assert r.current(net) / max(lands, 1) <= J_MX * (sg[3] - sg[2]), f"{net} bus at y {r.y0:.2f}"
     for net, rs in ((s, lower), (dr, upper)):
         width_m3 = sum(b - a for a, b, n, _, _ in straps if n == net)
-        assert width_m3 * J_MX >= sum(r.current(net) for r in rs) <= TRUNK_H * J_MX, f"{net} straps too narrow"
+        assert width_m3 * J_MX >= sum(r.current(net) for r in rs) <= trunk_h[net] * J_MX, f"{net} straps too narrow"
     for a, b, net, lands, (lo, hi) in straps:
         lay.rect(METAL[3], a, lo, b, hi)
         for sg, c0, c1 in lands:
@@ -601,7 +693,8 @@ def build(devices, out):
     (bx0, by0), (bx1, by1) = lay.cell.bounding_box()
     count = {n: sum(1 for st_ in straps if st_[2] == n) for n in (s, x, dr)}
     print(f"{out}: {bx1 - bx0:.2f} x {by1 - by0:.2f} um; CTs by quarter {quarter}; "
-          f"Mcas rows {[i.n for r in mrows for i in r.islands if i.dev is mc]}; straps {count}")
+          f"Mcas rows {[i.n for r in mrows for i in r.islands if i.dev is mc]}; straps {count}"
+          + (f"; sink {sink['w']:g} x {sink['l']:g} um for {sink_ma:.2f} mA" if sink else ""))
 
 
 if __name__ == "__main__":
