@@ -149,7 +149,7 @@ The sink candidate went on to the two-tone benches on the schematic at tt (``pyt
 Sink current in the characterisation's sweeps
 ---------------------------------------------
 
-The DC sweeps of MT, ST and Mcas read the current of the source that held x. With a sink from x to vss (``xsink_06m_l018_st256_c2_18``) that current carried the sink's x / R as well, so ST's current from its sweep read 742 uA against the LNA's own 76 uA and trim_mc stopped every sample. The sink is linear, so it had dropped out of the fitted orders, and the model's figures did not show it. Each sweep now reads its own device's drain current, the sum of its fingers' ids probes, with the sign of its drain-to-source voltage; PSP reports ids of a finger drawn drain to source as it does for a straight one (one finger each way at tt). On the candidate ST's two currents now agree within 0.019 % at every code, and the circuit as built gives the same IIP3 and slopes at every code to the printed digits (model bench, tt, extracted core). The old sweep also held the nanoamperes that MT leaked with its gate at 0 V in ST's sweep: ST's swept current moved by about 1 nA and its output conductance term by at most 0.07 dB.
+The DC sweeps of MT, ST and Mcas read the current of the source that held x. With a sink from x to vss (``xsink_06m_l018_st256_c2_18``) that current carried the sink's x / R as well, so ST's current from its sweep read 742 uA against the LNA's own 76 uA and trim_mc stopped every sample. The sink is linear, so it had dropped out of the fitted orders, and the model's figures did not show it. Each sweep now reads its own device's drain current, the sum of its fingers' ids probes, with the sign of its drain-to-source voltage; PSP reports ids of a finger drawn drain to source as it does for a straight one (one finger each way at tt). On the candidate ST's two currents now agree within 0.019 % at every code, and the circuit as built gives the same IIP3 and slopes at every code to the printed digits (model bench, tt, extracted core). The old sweep also held the nanoamperes that MT leaked with its gate at 0 V in ST's sweep: ST's swept current moved by about 1 nA and its output conductance term by at most 0.07 dB. trim_mc then runs on the candidate: over its 30 samples at tt on the schematic the two currents agree within 0.013 to 0.020 %, and the trim picks code 2 once, 3 seven times, 4 fourteen times, 5 four times, 6 twice and 7 twice (``signoff sim signoff/venla.toml trim_mc --corner tt --schematic -j 3`` in a copy made as sizing/variants.py makes it).
 
 Sizing sweeps at tight tolerances
 ---------------------------------
