@@ -145,3 +145,18 @@ The fourth attempt at a trim that moves IIP3 followed the three directions of th
 
 The sink candidate went on to the two-tone benches on the schematic at tt (``python3 sizing/variants.py xsink_06m_l018_st256_c2_18 tt --bench twotone`` and ``--bench eight_codes``). The codes are a lever there: two-tone IIP3 runs from +3.9 dBm at code 0 to +9.4 dBm at code 4, and the pair gives 7.5 dB over auxen low. But the trim's code 4 has its upper product's segment from -35 to -32 dBm at 3.40, out of the window, because the model's slopes read about 0.17 low near the null where the trim assumes them 0.11 high; the best code in the window is 6 (+8.9 dBm); and the model misses the two-tone figure by more than 1 dB at three codes. trim_mc can't run on it: the sink's current enters the characterisation's sweep of ST, whose current then reads 742 uA against the LNA's own 76 uA, and the bench stops every sample. So no candidate is taken, and the circuit stays as built. The sink direction needs the trim's slope bias measured on it, the characterisation to hold the sink apart from the devices it sweeps, and then the transistor-level work of the architecture (layout, extracted eight-code sweeps at three corners, trim_range).
 
+
+Sink current in the characterisation's sweeps
+---------------------------------------------
+
+The DC sweeps of MT, ST and Mcas read the current of the source that held x. With a sink from x to vss (``xsink_06m_l018_st256_c2_18``) that current carried the sink's x / R as well, so ST's current from its sweep read 742 uA against the LNA's own 76 uA and trim_mc stopped every sample. The sink is linear, so it had dropped out of the fitted orders, and the model's figures did not show it. Each sweep now reads its own device's drain current, the sum of its fingers' ids probes, with the sign of its drain-to-source voltage; PSP reports ids of a finger drawn drain to source as it does for a straight one (one finger each way at tt). On the candidate ST's two currents now agree within 0.019 % at every code, and the circuit as built gives the same IIP3 and slopes at every code to the printed digits (model bench, tt, extracted core). The old sweep also held the nanoamperes that MT leaked with its gate at 0 V in ST's sweep: ST's swept current moved by about 1 nA and its output conductance term by at most 0.07 dB. trim_mc then runs on the candidate: over its 30 samples at tt on the schematic the two currents agree within 0.013 to 0.020 %, and the trim picks code 2 once, 3 seven times, 4 fourteen times, 5 four times, 6 twice and 7 twice (``signoff sim signoff/venla.toml trim_mc --corner tt --schematic -j 3`` in a copy made as sizing/variants.py makes it).
+
+Sizing sweeps at tight tolerances
+---------------------------------
+
+At ngspice's default tolerances the g5 that ``make sizing`` printed for ST changed sign from one column to the next (tt: +872, -3338, +2702, -646, -6309 mA/V5 at 20 to 100 uA; design review, finding 38). The gm/ID sweeps now run at reltol 1e-7 and vntol 1e-10, and tt reads +872, -144, -1292, -1992, -2187 mA/V5, with the sizes unchanged. abstol 1e-16 did not serve: once a sweep's top reaches milliamperes Newton fails and falls through gmin and source stepping (24 failed steppings in MT's 64 um sweep at tt, and 1e-15 failed on Mcas's sweep, which reaches 0.26 A). At 1e-14 every sweep converges, and g5/g3 reads the same to three decimals as at 1e-16 where 1e-16 converges (a 2 um finger and the 64 um device at tt). A sweep whose log shows a failed stepping now stops the script.
+
+Sink in the layout script
+-------------------------
+
+The layout script read every x line of venla_core as a four-terminal MOS and stopped with IndexError on a sink candidate's ``xxsink x vss vss rppd`` (design review, finding 41), so ``make layout`` failed in the candidate's copy and ``sizing/variants.py NAME --bench BENCH`` stopped there. It now reads an rppd as its two ends and its substrate and draws it as the kit's rppd PCell draws one stripe, upright right of the ring beside the Mcas rows: its top head on the top Mcas row's x bus through Metal2, its bottom head on the ring by a Metal1 strap. Drawn for the candidate's Mcas (1232 um, 0.18 um, 308 fingers), the dr trunk then failed its assert, because its fixed 3 um of Metal3 carries 6 mA and Mcas carries MT's and ST's 5.94 mA plus the sink's 0.87 mA (x at 0.5 V over 230 ohm/sq, 4 x 10 um). Each trunk is now as tall as its net's current needs, 3 um at least. On a copy with the sink and that Mcas, ``signoff run signoff/venla_core.toml`` passes DRC and LVS, the sink extracted as ``rppd l=10u w=4u`` from x to vss. The circuit as built draws the same polygons as before (KLayout XOR of the two GDS, 19 layers, no difference).
