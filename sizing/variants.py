@@ -91,8 +91,8 @@ TAP = (TOP, r"^xc2 rfout vss cap_cmim w=36u l=36u", "xc2 rfout vss cap_cmim w={w
 REPLICA = (BIAS, r"^xcasreplica vcas vcas top vss sg13_lv_nmos w=14u l=0.13u ng=14",
            "xcasreplica vcas vcas top vss sg13_lv_nmos w={w}u l={l}u ng={n}")
 # a resistor from x to vss, kept after CTs in the core: Mcas then carries MT's and ST's
-# current plus (x - vss) / R. A resistor, because the characterisation's sweeps see any
-# device at x in the current they read, and only a linear one drops out of the fits.
+# current plus (x - vss) / R. The characterisation's sweeps read each device's own drain
+# current, so the sink stays out of them; a resistor adds no third order of its own.
 X_SINK = (CORE, r"^(xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8)$",
           "\\1\n\n* DC sink at x: Mcas carries (x - vss) / R more than the pair\nxxsink x vss vss rppd w={w}u l={l}u")
 
