@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cases import model_cases as C  # noqa: E402
 
-from venla import model  # noqa: E402
+from venla import characterise, model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 G1, G3 = 0.03, -0.02
@@ -113,6 +113,58 @@ def test_fit_about_a_moved_centre():
     assert poly.g(1) == pytest.approx(2 * 0.05 * 0.04 + 0.02 * 0.01, rel=1e-8)
     assert poly.coefficients[(0, 1, 0)] == pytest.approx(0.02 * 0.04, rel=1e-8)
     assert poly.g(2) == pytest.approx(0.05, rel=1e-8)
+
+
+def cascode_grid(centre):
+    """(vgs, vds, vbs) of Mcas's sweep in venla.characterise: vcas, dr and x
+    stepped about the operating point, vgs = vcas - x, vds = dr - x, vbs = -x."""
+    axes = [np.arange(-half, half + step / 2, step) for half, step in
+            ((characterise.VCAS_HALF, characterise.VCAS_STEP), (characterise.DR_HALF, characterise.DR_STEP),
+             (characterise.XC_HALF, characterise.XC_STEP))]
+    vcas, dr, x = (a.ravel() for a in np.meshgrid(*axes, indexing="ij"))
+    return np.column_stack([vcas - x, dr - x, -x]) + np.asarray(centre)
+
+
+CASCODE_CENTRE = (0.455, 0.748, -0.426)  # Mcas of the sink candidate at tt, V
+
+
+def test_cascode_fit_keeps_sixth_and_seventh_orders_out_of_g5():
+    # Mcas in moderate inversion has large sixth and seventh orders (a degree-9
+    # fit of the sink candidate at tt: c600 -344 A/V6, c700 2368 A/V7); with its
+    # degrees and window the fit returns g1 to g5 and the cross terms exactly
+    g = {1: 0.09, 2: 0.451, 3: 0.628, 4: 4.36, 5: 20.0, 6: -344.0, 7: 2368.0}
+    cross = {(1, 1, 0): 0.057, (2, 1, 0): 0.03, (6, 1, 0): -600.0}
+    u = cascode_grid(CASCODE_CENTRE)
+    d = u - np.asarray(CASCODE_CENTRE)
+    current = sum(c * d[:, 0] ** k for k, c in g.items()) + sum(c * d[:, 0] ** a * d[:, 1] ** b
+                                                                for (a, b, _), c in cross.items())
+    poly = model.fit(u, current, CASCODE_CENTRE, model.DEGREES["cas"], model.WINDOWS["cas"])
+    for k in range(1, 6):
+        assert poly.g(k) == pytest.approx(g[k], rel=1e-6)
+    for exponent in ((1, 1, 0), (2, 1, 0)):
+        assert poly.coefficients[exponent] == pytest.approx(cross[exponent], rel=1e-6)
+
+
+def test_cascode_fit_of_an_exponential():
+    # i = I0 exp(vgs / V) (1 + lam vds): every order present, g_k = I0 / (V^k k!).
+    # Mcas's degrees and window hold g1 to g5 and the vgs-vds terms within 0.1 %;
+    # a fifth-degree fit over the sweep's whole 60 mV of vgs, as the model had,
+    # misses g4 and g5 by about 7 %, so the function does test the aliasing
+    i0, v, lam = 5e-3, 0.05, 0.3
+    u = cascode_grid(CASCODE_CENTRE)
+    d = u - np.asarray(CASCODE_CENTRE)
+    current = i0 * np.exp(d[:, 0] / v) * (1 + lam * d[:, 1])
+
+    def taylor(k):
+        return i0 / (v ** k * math.factorial(k))
+
+    poly = model.fit(u, current, CASCODE_CENTRE, model.DEGREES["cas"], model.WINDOWS["cas"])
+    for k in range(1, 6):
+        assert poly.g(k) == pytest.approx(taylor(k), rel=1e-3)
+    for k in range(4):
+        assert poly.coefficients[(k, 1, 0)] == pytest.approx(lam * taylor(k), rel=1e-3)
+    old = model.fit(u, current, CASCODE_CENTRE, (5, 5, 2, 5), (0.0605, 0.32, 0.0205))
+    assert min(abs(old.g(k) / taylor(k) - 1) for k in (4, 5)) > 0.03
 
 
 def test_sweep_fit_keeps_vds_and_cross_terms(tmp_path):

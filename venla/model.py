@@ -108,11 +108,13 @@ CHARGES = ("qg", "qd", "qs")
 # The windows take in the sweeps of venla.characterise (a little more, so that
 # grid points at the edge stay in when the centre moves by a millivolt), but
 # for Mcas's vgs: its sweep moves vcas by 40 mV and x by 20 mV, 60 mV of vgs
-# in moderate inversion, where a fifth-degree fit aliases Mcas's sixth and
+# in moderate inversion, where a fifth-degree fit aliased Mcas's sixth and
 # seventh orders into its g4, g5 and cross terms and read the sink candidate's
 # null 1.2 dB low (doc/failures.rst, "Mcas fit"). Its window is vcas's 40 mV,
-# about x's peak swing at -32 dBm.
-DEGREES = {"mt": (5, 3, 2, 5), "st": (5, 3, 2, 5), "cas": (5, 5, 2, 5)}
+# about x's peak swing at -32 dBm, and its vgs and total degrees are 7, so
+# that those orders have terms of their own; terms above the fifth degree
+# enter no order of the series.
+DEGREES = {"mt": (5, 3, 2, 5), "st": (5, 3, 2, 5), "cas": (7, 5, 2, 7)}
 WINDOWS = {"mt": (0.0605, 0.052, 0.0215), "st": (0.0605, 0.052, 0.0215), "cas": (0.0405, 0.32, 0.0205)}
 # The coefficient check refits over this share of the vgs window.
 CHECK_SHARE = 2 / 3
