@@ -75,6 +75,8 @@ Mcas fit
 
 Fitted over +-80 mV of Vgs in moderate inversion, the cascode term moved between +0.3 and +3.5 dBm with the fit's settings. The sweep now covers +-40 mV at 8 mV steps and Vds +-0.3 V, and g3 moves by less than 3 % when the window shrinks. Widening the Vds window to +-0.45 or +-0.6 V, to cover dr's swing at -32 dBm, bent the fit through Mcas's triode edge at 1.08 V: the ss_hot slopes read 1.1 to 2.4 and ss_cold's 3.5 to 3.7 (model bench, extracted core). The window stays at +-0.3 V, and the trim takes the model's slope bias into account (below).
 
+The sink candidate's null (``xsink_06m_l018_st256_c2_18``) showed that the fit still took in too much of Mcas's gate. Its vgs is vcas - x, and the sweep's +-40 mV of vcas and +-20 mV of x gave the fit +-60 mV of vgs in moderate inversion, where Mcas's sixth and seventh orders are large. A fifth-degree fit folded them into g4 (2.6 against 4.4 A/V4 from a degree-9 fit), g5 and the vgs-vds cross terms. Against the eight-code two-tone sweeps at tt, the model read the candidate's IIP3 up to 1.24 dB low and its slopes up to 0.21 low at codes 2 to 7, so the trim picked the null, whose slope failed. On the circuit as built it read the slopes 0.04 to 0.06 high, about half of the 0.11 that the trim takes off. MT's and ST's gate windows and degrees, the first suspects, moved the candidate's figures by 0.02 dB and 0.01. The fit now takes Mcas's vgs within +-40 mV, about x's peak swing at -32 dBm, at degree 7 in vgs and in total, so those orders have terms of their own. The model then lies within 0.16 dB and 0.025 in slope of the candidate's two-tone at every code, and within 0.19 dB and 0.026 of the circuit as built's at tt (doc/records/model_null_try_1.txt and model_null_try_2.txt, ``python3 sizing/model_record.py``). The trim's bias of 0.11 is now too large: at tt it takes codes 6 and 7 out of the window, and the pick moves from code 7 to code 5.
+
 Operating point with x held
 ---------------------------
 
