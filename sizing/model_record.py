@@ -117,6 +117,7 @@ def main(argv=None) -> int:
         model.WINDOWS[device] = tuple(float(v) for v in values.split(","))
     if args.degrees or args.window:
         print(f"# fit settings: degrees {model.DEGREES}, windows {model.WINDOWS}")
+    print(f"# made by: python3 sizing/model_record.py {' '.join(argv if argv is not None else sys.argv[1:])}")
     measured = two_tone(args.record)
     if not measured:
         raise SystemExit(f"model_record: {args.record} holds no eight-code two-tone figures")

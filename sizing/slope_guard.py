@@ -34,6 +34,23 @@ TABLE_ROW = re.compile(r"^#\s+(\d)\s+(lower|upper)(\*?)\s+[-+]\d+\.\d+ dBm" + 3 
 ROW_START = re.compile(r"^#\s+\d\s+(lower|upper)")
 
 
+# '     4  upper     +9.28 dBm  3.298 3.213 3.383      +9.40 dBm   3.312 3.225 3.399       +0.12 dB ...',
+# the model beside a two-tone record (python3 sizing/model_record.py), the two-tone's worse product
+RECORD_ROW = re.compile(r"^\s+(\d)\s+(lower|upper)\s+[-+]\d+\.\d+ dBm" + 3 * r"\s+(\d\.\d+)" +
+                        r"\s+[-+]\d+\.\d+ dBm" + 3 * r"\s+(\d\.\d+)" + r"\s+[-+]\d+\.\d+ dB")
+
+
+def from_model_record(path: Path) -> dict:
+    """{code: (two-tone slopes, model slopes)} from sizing/model_record.py's table."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = RECORD_ROW.match(line)
+        if match:
+            numbers = [float(value) for value in match.groups()[2:]]
+            found[int(match[1])] = (tuple(numbers[3:]), tuple(numbers[:3]))
+    return found
+
+
 def from_csv(path: Path) -> dict:
     """{code: (two-tone slopes, model slopes)} of the two-tone's worse product."""
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
@@ -63,7 +80,12 @@ def errors(path: Path) -> dict:
     """{code: (three signed slope errors, two-tone minus model)}; every code 0 to 7 or a ValueError."""
     if not path.is_file():
         raise ValueError(f"{path}: no such record")
-    found = from_csv(path) if path.suffix == ".csv" else from_table(path)
+    if path.suffix == ".csv":
+        found = from_csv(path)
+    elif "sizing/model_record.py" in path.read_text().split("\n", 1)[0]:
+        found = from_model_record(path)
+    else:
+        found = from_table(path)
     if sorted(found) != list(range(8)):
         raise ValueError(f"{path}: the record holds codes {sorted(found)}, not 0 to 7")
     return {code: tuple(round(t - m, 3) for t, m in zip(*pair)) for code, pair in sorted(found.items())}

@@ -46,3 +46,10 @@ def test_garbled_row_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ValueError, match="garbled.txt:4: unparsed row"):
         slope_guard.errors(path)
+
+
+def test_model_record_two_tone_minus_model():
+    errors = slope_guard.errors(CASES / "model_record.txt")
+    assert errors[3] == (0.021, 0.017, 0.025)
+    assert errors[6] == (-0.015, -0.012, -0.017)
+    assert slope_guard.guard([CASES / "model_record.txt"]) == (-0.017, 0.025)
