@@ -176,9 +176,56 @@ def main_transistor_replicas(finger):
 
 VARIANTS = {
     "as_built": [],
-    # the sink transconductor, judged centred and wire-loaded with --next-bias
+    # the sink transconductor, judged centred and wire-loaded with --next-bias, five corners
+    # (doc/records/attempt_NAME.txt). Floors below are tt, ss_cold, ss_hot, ff_hot in dBm.
+    # No tap: floors +21.7, +15.2, +10.1, +3.3; smallest third order at 5, 2, 1, 6. Fails at
+    # ff_hot, where Mcas's charge leaves -0.39 across ST's axis and its current term only +0.03.
     "sink_06m_l018": sink_candidate(0.6, 0.18, st=256, c2=18),
+    # floors +26.5, +8.5, +7.0, +6.4, but the tap makes ST stronger at ss, whose third order is
+    # then smallest at code 0 (null at 15 uA at ss_cold, under code 0 at ss_hot), and at 7 at ff_hot
     "sink_06m_l018_tap05": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.5),
+    # first round, two knobs at a time against sink_06m_l018_tap05: Mcas's length toward
+    # ff_hot (finding 43). Failed: tt falls to +3.3 and +4.8 (the cascode's current term
+    # leaves +0.49 across there), ss_hot to +5.4 and +3.7, while ff_hot rises to +17.4 and +10.1
+    "sink_06m_l013_tap05": sink_candidate(0.6, 0.13, st=256, c2=18, tap=0.5),
+    "sink_06m_l015_tap05": sink_candidate(0.6, 0.15, st=256, c2=18, tap=0.5),
+    # more sink: Mcas wider at its density, so x swings less at every corner. Failed: floors
+    # +16.4, +11.3, +8.0, +7.0, but the third order smallest at 0, 0 and 7 as with the 0.6 mA
+    "sink_1m_l018_tap05": sink_candidate(1.0, 0.18, st=256, c2=18, tap=0.5),
+    # the tap nearer the top (a = 0.7). Failed: ff_hot's floor +4.9, the third order at 7 there
+    "sink_06m_l018_tap07": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.7),
+    # second round: no tap (sink_06m_l018 lines up tt, ss_cold and ss_hot, loses ff_hot to
+    # Mcas's charge), Mcas shorter for a smaller charge at dr, or a tap further down.
+    # Failed: 0.15 and 0.16 um give ff_hot only +4.7 and +3.8 and cost tt (+8.0, +11.2)
+    "sink_06m_l015": sink_candidate(0.6, 0.15, st=256, c2=18),
+    "sink_06m_l016": sink_candidate(0.6, 0.16, st=256, c2=18),
+    # a = 0.3 lifts ff_hot (+11.2 at 0.16 um, +8.6 at 0.18 um, null at 123 to 141 uA) but takes
+    # the ss floors to +4.3 to +7.8 and their nulls under code 0. Failed
+    "sink_06m_l016_tap03": sink_candidate(0.6, 0.16, st=256, c2=18, tap=0.3),
+    "sink_06m_l018_tap03": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.3),
+    # ST wider, so that its g3 keeps rising with current at ff_hot's high codes: floors +23.2,
+    # +17.2, +11.0, +3.9, smallest at 3, 1, 1, 6, but ff_hot's floor is unchanged and S21
+    # falls to 11.71 dB at ss_hot. Failed
+    "sink_06m_l018_st320": sink_candidate(0.6, 0.18, st=320, c2=18),
+    # third round: the hot corner's across part is Mcas's charge at x and dr (qs, qd) with
+    # its current term near zero there; less of Mcas's gate (shorter, or narrower at a higher
+    # density), or more sink, so that x swings less and every Mcas term falls.
+    # 0.13 um: ss_cold +29.7, ff_hot +7.7, but tt +4.7 (rest +0.34 across). Failed
+    "sink_06m_l013": sink_candidate(0.6, 0.13, st=256, c2=18),
+    # 896 um at 0.18 um (160 um/mA): ff_hot +23.9 and ss_cold +16.4, but tt +6.9 and ss_hot
+    # +7.7: the current term's quadrature now holds at ff_hot (+0.43) and overshoots at tt (+0.51)
+    "sink_06m_l018_d160": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=160),
+    # 1 and 1.5 mA with ST 320 um: ss floors +14.7 to +25.7, ff_hot still +4.3 and +4.7 (the
+    # current term stays near zero there), S21 11.1 to 11.7 dB at ss_hot. Failed
+    "sink_1m_l018_st320": sink_candidate(1.0, 0.18, st=320, c2=18),
+    "sink_15m_l018_st320": sink_candidate(1.5, 0.18, st=320, c2=18),
+    # fourth round: Mcas's density sets how its current term's quadrature holds up at ff_hot
+    # (0.10 of tt's at 220 um/mA, 0.84 at 160); between the two, and 160 with more sink
+    # so that x swings less and the current term shrinks at tt as well
+    "sink_06m_l018_d190": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=190),
+    "sink_06m_l018_d175": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=175),
+    "sink_1m_l018_d160": sink_candidate(1.0, 0.18, st=256, c2=18, mcas_density=160),
+    "sink_15m_l018_d160": sink_candidate(1.5, 0.18, st=256, c2=18, mcas_density=160),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
