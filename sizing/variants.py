@@ -221,11 +221,57 @@ VARIANTS = {
     "sink_15m_l018_st320": sink_candidate(1.5, 0.18, st=320, c2=18),
     # fourth round: Mcas's density sets how its current term's quadrature holds up at ff_hot
     # (0.10 of tt's at 220 um/mA, 0.84 at 160); between the two, and 160 with more sink
-    # so that x swings less and the current term shrinks at tt as well
+    # so that x swings less and the current term shrinks at tt as well.
+    # 190 um/mA: floors +10.0, +14.7, +10.1, +6.6, the first to meet all four, but ST's g3 on
+    # its plateau leaves tt's third order flat to code 7 and ff_hot's null out of reach (x1.44
+    # at code 7), and ss_hot's fifth order leaves no code in the slope window. Failed
     "sink_06m_l018_d190": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=190),
+    # 175 and 180 um/mA: tt's floor +7.8 and +8.3, ff_hot's +10.9 and +9.0; same failures
     "sink_06m_l018_d175": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=175),
+    # 160 um/mA with 1 mA: floors +8.4, +15.8, +9.5, +22.8, tt picks code 0 (+4.8 dBm) as the
+    # slopes leave the window from code 2 up. Failed
     "sink_1m_l018_d160": sink_candidate(1.0, 0.18, st=256, c2=18, mcas_density=160),
+    # 1.5 mA: floors +11.1, +22.4, +12.9, +19.5 and picks +8.7, +7.8, +7.6, +7.3 (ff_cold +5.1),
+    # but the third order is smallest at code 7 at tt (flat from code 4, ST on its plateau) and
+    # at ff_hot (short of the null by x1.21); the sparam and noise benches' operating point
+    # failed at ss_cold, code 2 (the stand-in's servo). Failed
     "sink_15m_l018_d160": sink_candidate(1.5, 0.18, st=256, c2=18, mcas_density=160),
+    # fifth round, on sink_06m_l018_d190 (floors met at the four corners): ST's g3 sits on its
+    # plateau from code 4 up (tt's third order flat over 4 to 7, ff_hot's null out of reach at
+    # code 7 by x1.44), so ST 320 um with C2 16 um for the gain its gate costs; 1 mA of sink
+    # for ss_hot, where the fifth order leaves no code in the slope window
+    # ST 320: floors +10.8, +20.9, +11.1, +7.9, smallest at 3, 1, 1, 7; ss_hot has no code in
+    # the slope window. Failed
+    "sink_06m_l018_d190_st320_c2_16": sink_candidate(0.6, 0.18, st=320, c2=16, mcas_density=190),
+    # 1 mA: ss_hot still without a pick, ff_hot +6.8 and at code 7. Failed
+    "sink_1m_l018_d190": sink_candidate(1.0, 0.18, st=256, c2=18, mcas_density=190),
+    # both: floors +14.4, +19.1, +14.3, +8.0, smallest at 3, 1, 1, 6, but ss_hot has no code
+    # in the slope window (its upper product's upper segment 2.68 to 2.74) and S21 11.78 dB there
+    "sink_1m_l018_d190_st320_c2_16": sink_candidate(1.0, 0.18, st=320, c2=16, mcas_density=190),
+    "sink_06m_l018_d180": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=180),
+    # sixth round, on sink_15m_l018_d160 (floors +11.1, +22.4, +12.9, +19.5 and every pick
+    # over +5 dBm, but ST's g3 on its plateau keeps the third order flat to code 7 at tt and
+    # short of the null at ff_hot): more ST term per code, from a wider ST (C2 smaller for
+    # its gate's gain) or from a light tap, which costs no gain
+    # floors +12.2, +21.2, +13.3, +26.2, smallest at 2, 1, 1, 6, picks +6.3, +8.5, +7.1, +9.8
+    # (ff_cold +7.0); misses S21 at ss_hot (11.83 dB) and the figure of merit (10.8 dB: tt's
+    # code 1, +8.7 dBm, misses the slope window by 0.01, so the trim takes code 0)
+    "sink_15m_l018_d160_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=160),
+    # C2 14 um: S21 unchanged (11.83 dB at ss_hot), ss_hot without a pick. Failed
+    "sink_15m_l018_d160_st320_c2_14": sink_candidate(1.5, 0.18, st=320, c2=14, mcas_density=160),
+    # the tap instead of the width: tt's floor +7.7, ss_hot without a pick. Failed
+    "sink_15m_l018_d160_tap07": sink_candidate(1.5, 0.18, st=256, c2=18, tap=0.7, mcas_density=160),
+    # both: ff_hot's null at code 2 to 3 (+46.8), but ss_hot's third order at code 0 and its
+    # pick +4.4 dBm. Failed
+    "sink_15m_l018_d160_st320_tap07": sink_candidate(1.5, 0.18, st=320, c2=16, tap=0.7, mcas_density=160),
+    # seventh round, on sink_15m_l018_d160_st320_c2_16 (every floor and pick met, the third
+    # order smallest at 2, 1, 1, 6; S21 11.83 dB at ss_hot, and tt's pick at code 0 for the
+    # slope window, so the figure of merit 10.8 dB): gain at ss_hot from a narrower ST, a
+    # larger C2 (14 and 16 um give the same S21), a little less sink, or a narrower Mcas
+    "sink_15m_l018_d160_st288_c2_16": sink_candidate(1.5, 0.18, st=288, c2=16, mcas_density=160),
+    "sink_15m_l018_d160_st320_c2_20": sink_candidate(1.5, 0.18, st=320, c2=20, mcas_density=160),
+    "sink_12m_l018_d160_st320_c2_16": sink_candidate(1.2, 0.18, st=320, c2=16, mcas_density=160),
+    "sink_15m_l018_d150_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=150),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
