@@ -268,10 +268,30 @@ VARIANTS = {
     # order smallest at 2, 1, 1, 6; S21 11.83 dB at ss_hot, and tt's pick at code 0 for the
     # slope window, so the figure of merit 10.8 dB): gain at ss_hot from a narrower ST, a
     # larger C2 (14 and 16 um give the same S21), a little less sink, or a narrower Mcas
+    # ST 288 um: S21 12.04 dB at ss_hot, every line met but ff_hot's third order, smallest at
+    # code 7 (ST's g3 short by x1.07 there). Failed
     "sink_15m_l018_d160_st288_c2_16": sink_candidate(1.5, 0.18, st=288, c2=16, mcas_density=160),
+    # C2 20 um: S21 11.77 dB at ss_hot (C2 is past its flat optimum). Failed
     "sink_15m_l018_d160_st320_c2_20": sink_candidate(1.5, 0.18, st=320, c2=20, mcas_density=160),
+    # 1.2 mA: S21 12.00 dB at ss_hot, ff_hot's third order smallest at 7, tt picks code 0. Failed
     "sink_12m_l018_d160_st320_c2_16": sink_candidate(1.2, 0.18, st=320, c2=16, mcas_density=160),
+    # 150 um/mA: ff_hot's null at codes 4 to 5 (+36.0), S21 11.95 dB at ss_hot, tt picks code 0
+    # (figure of merit 10.9 dB). Failed
     "sink_15m_l018_d150_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=150),
+    # eighth round: a narrower Mcas gave ss_hot's gain back (11.95 dB at 150 um/mA) and took
+    # ff_hot's null to codes 4 to 5, a narrower ST (288 um) gave 12.04 dB but left ff_hot short
+    # at code 7; both together, and 140 um/mA
+    # 304 and 288 um at 150 um/mA: ff_hot's third order smallest at code 7 (x1.05 and x1.07
+    # short), and 304 um has tt's pick at code 0. Failed
+    "sink_15m_l018_d150_st304_c2_16": sink_candidate(1.5, 0.18, st=304, c2=16, mcas_density=150),
+    "sink_15m_l018_d150_st288_c2_16": sink_candidate(1.5, 0.18, st=288, c2=16, mcas_density=150),
+    # meets every line: floors +12.4, +22.9, +24.8, +20.1, the third order smallest at 3, 1,
+    # 1, 5, picks +8.6, +6.8, +10.5, +12.0 (ff_cold +7.1), S21 12.07 to 13.65 dB, NF 2.25 dB at
+    # tt and 2.76 at worst, 9.95 mW, figure of merit 13.5 dB. Thin: S21 0.07 dB over 12 at
+    # ss_hot, tt's minimum 0.07 dB under code 7's, ss_hot's null between codes 0 and 1
+    "sink_15m_l018_d140_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
+    # ST 304 um: every line but tt's third order, flat from code 3 and smallest at 7. Failed
+    "sink_15m_l018_d140_st304_c2_16": sink_candidate(1.5, 0.18, st=304, c2=16, mcas_density=140),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
