@@ -95,6 +95,31 @@ REPLICA = (BIAS, r"^xcasreplica vcas vcas top vss sg13_lv_nmos w=14u l=0.13u ng=
 X_SINK = (CORE, r"^(xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8)$",
           "\\1\n\n* DC sink at x: Mcas carries (x - vss) / R more than the pair\nxxsink x vss vss rppd w={w}u l={l}u")
 
+# the DAC's base cell in the copy's venla_trim (a DAC law tried on the model, never in ip/):
+# l = 4 um makes it about a quarter of a unit; DAC_NO_BASE leaves code 0 with no current
+TRIM = "ip/venla_trim.sp"
+DAC_BASE = (TRIM, r"^xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 .*$",
+            "xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l={l}u ng=1 $ base of about 1/{l} unit (sizing/variants.py)")
+DAC_NO_BASE = (TRIM, r"^xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 .*$",
+               "* base cell left out (sizing/variants.py): code 0 carries no current")
+# the DAC's cells replaced by a law: ST's current K u (base + code) p from vdd into va, with p
+# one factor for each process of the kit's corners (read from its corner parameter
+# sg13g2_lv_nmos_dphibo: 1.207 ss, 0.9915 tt, 0.8137 ff), a stand-in for a unit that tracks
+# device density, and no temperature slope. Never a circuit of the IP.
+DAC_LAW = (TRIM, r"(?s)^\* base, always on with auxen.*?^cwd0 d0 vss 1f$", "\n".join([
+    "* DAC law stand-in (sizing/variants.py): {u} uA into CTs a code, base {base} codes, times {pss} at ss,",
+    "* {ptt} at tt and {pff} at ff, flat in temperature; the pins switch it as the cells would",
+    "bdac vdd va i = {{{u}e-6*(sg13g2_lv_nmos_dphibo > 1.1 ? {pss} : (sg13g2_lv_nmos_dphibo > 0.9 ? {ptt} : {pff}))}}"
+    " * ({base} + 4*u(v(t2) - 0.5*v(vdd)) + 2*u(v(t1) - 0.5*v(vdd)) + u(v(t0) - 0.5*v(vdd)))"
+    " * u(v(auxen) - 0.5*v(vdd))",
+    "",
+    "* auxen low: hold va at vss",
+    "xpd va ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+    "",
+    "* estimated wire loads",
+    "cwva va vss 5f",
+    "cwvbp vbp vss 5f"]))
+
 
 def edit(rule, **values):
     path, pattern, replacement = rule
@@ -292,6 +317,35 @@ VARIANTS = {
     "sink_15m_l018_d140_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
     # ST 304 um: every line but tt's third order, flat from code 3 and smallest at 7. Failed
     "sink_15m_l018_d140_st304_c2_16": sink_candidate(1.5, 0.18, st=304, c2=16, mcas_density=140),
+    # ninth round, around sink_15m_l018_d140_st320_c2_16: 130 um/mA for gain at ss_hot, ST 336
+    # um for a deeper tt minimum; then the DAC on the model (edits of the copy's venla_trim):
+    # its base cut to a quarter unit and to none, so that ss_hot's null (35 uA, between codes
+    # 0 and 1) moves up the codes, and a law that follows the null over process
+    # 130 um/mA: S21 12.21 dB at ss_hot, but tt's third order smallest at code 7 (+12.44 dBm
+    # alone, +11.04 at code 3, +10.9 to +11.0 between). Failed
+    "sink_15m_l018_d130_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=130),
+    # ST 336 um: S21 11.97 dB at ss_hot. Failed
+    "sink_15m_l018_d140_st336_c2_16": sink_candidate(1.5, 0.18, st=336, c2=16, mcas_density=140),
+    # a quarter-unit base: nulls at codes 2 to 3 (tt, ss_cold), 1 to 2 (ss_hot), 5 to 6 (ff_hot),
+    # every line but the figure of merit, 11.65 dB: tt's code 2 misses the slope window, so the
+    # trim picks code 1 (+6.85 dBm)
+    "sink_15m_l018_d140_st320_c2_16_base025": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_BASE, l=4)],
+    # no base: the model bench's operating point failed at ss_cold (the record ends there). Failed
+    "sink_15m_l018_d140_st320_c2_16_base0": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_NO_BASE)],
+    # nulls at 38, 35, 49 and 128 uA of ST at ss_cold, ss_hot, tt and ff_hot: with K = 20 and a
+    # quarter-code base, 0.73 uA a code puts ss near code 2.3, and 1.12 and 2.2 times that at
+    # tt and ff put tt near 2.7 and ff_hot near 3.7. Every null lands in codes 2 to 5 (2 to 3 at
+    # tt and ss_hot, 3 to 4 at ss_cold and ff_hot; ff_cold's stays above code 7, ST on its
+    # plateau), the third order is smallest at 4, 2, 2, 3; every line but the figure of merit,
+    # 11.2 dB, as tt's code 2 misses the slope window by 0.01 and the trim picks code 1 (+6.41 dBm)
+    "sink_15m_l018_d140_st320_c2_16_daclaw": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_LAW, u=0.73, base=0.25, pss=1, ptt=1.12, pff=2.2)],
+    # the chosen candidate with x - s 10 mV under and over the next bias's target (XS_OFFSET_V),
+    # twice the spread that bias is to keep to
+    "sink_15m_l018_d140_st320_c2_16_xs_m10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
+    "sink_15m_l018_d140_st320_c2_16_xs_p10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
@@ -463,17 +517,25 @@ WIRING_FLOOR = 0.5e-15
 # vcas keeps its own decoupling at RF; the bias block's vcas output is left
 # on a node of its own. Candidates only, never a circuit of the IP.
 XS_TARGET_V, XS_SLOPE_V_PER_K = 0.42, 0.56e-3
-XS_SERVO = [
-    (CORE, r"^\.ends venla_core$", "\n".join([
+# candidates judged with x - s this far off the target (V), to see how much error of the
+# next bias a candidate stands; all others hold the target itself
+XS_OFFSET_V = {"sink_15m_l018_d140_st320_c2_16_xs_m10": -0.010, "sink_15m_l018_d140_st320_c2_16_xs_p10": 0.010}
+
+
+def xs_servo(target):
+    """The stand-in's edits, holding x - s at target + XS_SLOPE_V_PER_K (T - 27 C)."""
+    return [(CORE, r"^\.ends venla_core$", "\n".join([
         "* stand-in for the next bias: x - s held at DC by a servo on vcas",
-        f"bxserror xserror 0 v = {XS_TARGET_V} + {XS_SLOPE_V_PER_K} * (temper - 27) - (v(x) - v(s))",
+        f"bxserror xserror 0 v = {target} + {XS_SLOPE_V_PER_K} * (temper - 27) - (v(x) - v(s))",
         "rxsfilter xserror xsfiltered 1e9 noisy=0",
         "cxsfilter xsfiltered 0 1",
         "bxsdrive xsdrive 0 v = 0.9 + 1000 * v(xsfiltered)",
         "rxsdrive xsdrive vcas 2k noisy=0",
         ".ends venla_core"])),
-    (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias"),
-]
+        (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias")]
+
+
+XS_SERVO = xs_servo(XS_TARGET_V)
 
 
 def wiring() -> dict:
@@ -577,11 +639,12 @@ def prepared(name: str, next_bias: bool) -> tuple[Path, list[str]]:
     """A copy with the variant's edits, the lumped wiring and (next_bias) the
     x - s stand-in, its match and tank centred; and the lines that say so."""
     loads = wiring()
-    edits = VARIANTS[name] + [wiring_edit(loads)] + (XS_SERVO if next_bias else [])
+    target = round(XS_TARGET_V + XS_OFFSET_V.get(name, 0.0), 4)
+    edits = VARIANTS[name] + [wiring_edit(loads)] + (xs_servo(target) if next_bias else [])
     folder = copy_with(edits)
     lines = [f"{name}: {VARIANTS[name] or 'the netlists as built'}", wiring_line(loads)]
     if next_bias:
-        lines.append(f"x - s held at {XS_TARGET_V} V + {XS_SLOPE_V_PER_K * 1e3:.2f} mV/K (T - 27 C) by a DC servo on vcas, "
+        lines.append(f"x - s held at {target} V + {XS_SLOPE_V_PER_K * 1e3:.2f} mV/K (T - 27 C) by a DC servo on vcas, "
                      "a stand-in for the next bias")
     else:
         lines.append("today's bias")
