@@ -145,3 +145,39 @@ The fourth attempt at a trim that moves IIP3 followed the three directions of th
 
 The sink candidate went on to the two-tone benches on the schematic at tt (``python3 sizing/variants.py xsink_06m_l018_st256_c2_18 tt --bench twotone`` and ``--bench eight_codes``). The codes are a lever there: two-tone IIP3 runs from +3.9 dBm at code 0 to +9.4 dBm at code 4, and the pair gives 7.5 dB over auxen low. But the trim's code 4 has its upper product's segment from -35 to -32 dBm at 3.40, out of the window, because the model's slopes read about 0.17 low near the null where the trim assumes them 0.11 high; the best code in the window is 6 (+8.9 dBm); and the model misses the two-tone figure by more than 1 dB at three codes. trim_mc can't run on it: the sink's current enters the characterisation's sweep of ST, whose current then reads 742 uA against the LNA's own 76 uA, and the bench stops every sample. So no candidate is taken, and the circuit stays as built. The sink direction needs the trim's slope bias measured on it, the characterisation to hold the sink apart from the devices it sweeps, and then the transistor-level work of the architecture (layout, extracted eight-code sweeps at three corners, trim_range).
 
+
+The sink transconductor on the model
+------------------------------------
+
+The fifth attempt varied the sink candidate two knobs at a time and judged it on the floor at four corners, then on the acceptance of the helper's brief: the third order smallest strictly inside codes 1 to 6 at tt, ss_cold, ss_hot and ff_hot, floors of +8 dBm at tt and ss_cold and +6 dBm at ss_hot and ff_hot, IIP3 at the trim's pick of +5 dBm at those four and +3 dBm at ff_cold, S21 12 to 16 dB, S11 at most -10 dB, NF at most 2.4 dB at tt and 3.3 dB everywhere, power at most 10.6 mW at tt and a figure of merit of 12 dB at tt. Every record is ``python3 sizing/variants.py NAME --corners tt,ss_cold,ss_hot,ff_hot,ff_cold --next-bias`` in doc/records/attempt_NAME.txt (model, sparam, noise and power benches; schematic core with the extracted core's wiring lumped on it, match and tank centred at 2.44 GHz, x - s held where the next bias will set it). All figures below are tagged model (IIP3, floors, codes) or schematic (S21, NF, power); floors are listed as tt, ss_cold, ss_hot, ff_hot. The circuit as built on the same footing has floors of +0.5, +3.7, +3.3 and -1.7 dBm and no code in the slope window at ss_hot (attempt_as_built_centred_next_bias.txt; +0.9, +19.0, +3.6 and -1.8 dBm on today's bias, attempt_as_built_centred.txt).
+
+What decided the hot corner is the cascode's pair of terms. With Mcas at 0.18 um and 220 um/mA its current term leaves +0.29 (in 1/mW) across ST's axis at tt, which cancels its charge's -0.18 and ST's charge's -0.15, but only +0.03 at ff_hot, where its charge at x and dr leaves -0.39 (attempt_sink_06m_l018.txt, terms tables). A split of the cascode's current term by monomial (a scratch run of the model on sink_06m_l018_st320, not kept) shows it as the small difference of Mcas's second-order mixing (+0.63 across at ff_hot) and its vgs-vds cross terms (-0.75), with its own g3 and body terms adding +0.24 at tt and +0.18 at ff_hot. A narrower Mcas at 0.18 um, in stronger inversion, keeps that current term's quadrature at ff_hot (+0.43 at 160 um/mA, 0.84 of tt's, against 0.10 of tt's at 220 um/mA); more sink shrinks all of Mcas's terms at tt and the slow corners; and a wider ST lifts its g3 off its plateau. The candidate that meets every line needs all three: 1.5 mA of sink, Mcas at 0.18 um and 140 um/mA, ST 320 um.
+
+Failed candidates, with the cause:
+
+- ``sink_06m_l018`` (no tap): floors +21.7, +15.2, +10.1, +3.3; ff_hot fails on the cascode's charge above (attempt_sink_06m_l018.txt).
+- ``sink_06m_l018_tap05``, ``sink_1m_l018_tap05``, ``sink_06m_l018_tap07``, ``sink_06m_l018_tap03``, ``sink_06m_l016_tap03``: the tap lifts ff_hot's floor (+4.9 at a = 0.7, +6.4 and +7.0 at 0.5, +8.6 and +11.2 at 0.3) but makes ST stronger at the slow corners, whose nulls fall to codes 0 to 1 or under code 0 (15 uA of ST at ss_cold with a = 0.5), whose third order is smallest at code 0 at a = 0.3 and 0.5, and whose floors fall to +4.3 to +11.3; ff_hot's third order stays smallest at code 7 at a = 0.5 and 0.7, with its pick at +2.6 to +3.8 dBm.
+- ``sink_06m_l013_tap05``, ``sink_06m_l015_tap05``, ``sink_06m_l013``, ``sink_06m_l015``, ``sink_06m_l016``: a shorter Mcas at the same W/L has about half the gate charge, which lifts ff_hot at 0.13 um (+7.7, and +17.4 with the tap) but leaves the current term's quadrature at tt uncancelled (the rest +0.34 and +0.49 across at 0.13 um), so tt falls to +3.3 to +11.2 over 0.13 to 0.16 um, while ff_hot stays at +3.8 to +4.7 at 0.15 and 0.16 um without the tap.
+- ``sink_06m_l018_st320``, ``sink_1m_l018_st320``, ``sink_15m_l018_st320``: a wider ST or more sink leaves ff_hot at +3.9 to +4.7, since neither moves the cascode's quadrature there, and the wider Mcas of the larger sinks takes S21 to 11.1 to 11.7 dB at ss_hot.
+- ``sink_06m_l018_d160``, ``sink_06m_l018_d175``, ``sink_06m_l018_d180``, ``sink_06m_l018_d190``: Mcas's density alone trades tt against ff_hot (+6.9 and +23.9 at 160 um/mA, +10.0 and +6.6 at 190); where both floors hold, ST's g3 sits on its plateau from code 4, so tt's third order is flat to code 7 and ff_hot's null is out of reach (x1.44 at code 7 at 190 um/mA), and ss_hot's fifth order leaves no code in the slope window.
+- ``sink_1m_l018_d160``, ``sink_1m_l018_d190``: the same plateau; tt's pick falls to code 0 (+4.8 dBm) at 160 um/mA, ss_hot has no pick at 190.
+- ``sink_15m_l018_d160``: every floor (+11.1, +22.4, +12.9, +19.5) and every pick over +5 dBm, but the third order is smallest at code 7 at tt and ff_hot (ST on its plateau), and the sparam and noise benches' operating point failed at ss_cold, code 2, with the next-bias stand-in's servo in place (the model bench ran).
+- ``sink_06m_l018_d190_st320_c2_16``, ``sink_1m_l018_d190_st320_c2_16``: ST 320 um gives tt a clear minimum at code 3, but ss_hot has no code in the slope window (its upper product's upper segment reads 2.68 to 2.74) and ff_hot's null stays above code 7 at 190 um/mA.
+- ``sink_15m_l018_d160_st320_c2_16``, ``sink_15m_l018_d160_st320_c2_14``, ``sink_15m_l018_d160_st320_c2_20``: every floor and the smallest third order inside at all four corners, but S21 at ss_hot is 11.77 to 11.83 dB; C2 from 14 to 20 um does not move it (the tap of C1 and C2 is at its flat optimum), and tt's code 1 misses the slope window by 0.01, so the trim takes code 0 and the figure of merit is 10.8 dB with C2 16 um; with C2 14 um no code of ss_hot lies in the slope window.
+- ``sink_15m_l018_d160_tap07``, ``sink_15m_l018_d160_st320_tap07``: the light tap in place of or beside the width; tt's floor +7.7, or ss_hot's third order smallest at code 0.
+- ``sink_15m_l018_d160_st288_c2_16``, ``sink_15m_l018_d150_st288_c2_16``, ``sink_15m_l018_d150_st304_c2_16``, ``sink_12m_l018_d160_st320_c2_16``: a narrower ST or less sink gives S21 back (12.00 to 12.17 dB at ss_hot) but leaves ff_hot's null short at code 7 (x1.05 to x1.07), so its third order is smallest there; 304 um also has tt's pick at code 0.
+- ``sink_15m_l018_d150_st320_c2_16``: S21 11.95 dB at ss_hot and tt's pick at code 0 (figure of merit 10.9 dB).
+- ``sink_15m_l018_d140_st304_c2_16``: every line but tt's third order, which is flat from code 3 and smallest at code 7.
+- ``sink_15m_l018_d130_st320_c2_16``: S21 12.21 dB at ss_hot, but tt's third order is smallest at code 7 (+12.44 dBm alone against +10.9 to +11.0 at codes 3 to 6).
+- ``sink_15m_l018_d140_st336_c2_16``: S21 11.97 dB at ss_hot.
+
+``sink_15m_l018_d140_st320_c2_16`` meets every line (floors +12.4, +22.9, +24.8, +20.1; smallest third order at codes 3, 1, 1, 5; picks +8.6, +6.8, +10.5, +12.0 and +7.1 dBm at ff_cold; S21 12.07 to 13.65 dB; NF 2.25 dB at tt, 2.76 dB at worst; 9.95 mW; figure of merit 13.5 dB), with thin margins: S21 0.07 dB over 12 dB at ss_hot, tt's minimum 0.07 dB under code 7's, and ss_hot's null between codes 0 and 1. The null's ST current is 49, 38, 35 and 128 uA at tt, ss_cold, ss_hot and ff_hot, and above code 7 at ff_cold (137 uA, ST's g3 x1.18 short, on its plateau); with today's DAC (base one unit, one unit a step, 0.62 to 1.09 uA into CTs a step over the corners, K = 20) that is codes 1.8, 2.0, 1.0 and 4.7 (attempt_sink_15m_l018_d140_st320_c2_16.txt).
+
+The same candidate with x - s held 10 mV under and over the next bias's target (``..._xs_m10``, ``..._xs_p10``, through XS_OFFSET_V in sizing/variants.py) keeps every floor over +11.9 dBm, but the null at ff_hot moves from 128 uA to beyond code 7 (x1.05 short, so its third order is smallest at code 7) and to 105 uA, and at tt from 49 uA to 58 and 42 uA; at +10 mV tt's code 1 leaves the slope window and the figure of merit falls to 11.3 dB. The next bias's 5 mV target for the spread of x - s is about what this candidate stands.
+
+The DAC was then tried on the model, as edits of the copy's venla_trim only:
+
+- ``sink_15m_l018_d140_st320_c2_16_base025`` (the base cell 1 x 4 um, about a quarter unit): the nulls move to codes 2 to 3 at tt and ss_cold, 1 to 2 at ss_hot and 5 to 6 at ff_hot, and the third order is smallest at 3, 2, 2, 5, but tt's code 2 leaves the slope window (its upper product's upper segment 2.78 before the trim's 0.11), the trim picks code 1 (+6.85 dBm) and the figure of merit is 11.65 dB.
+- ``sink_15m_l018_d140_st320_c2_16_base0`` (no base cell): the model bench's operating point failed at ss_cold, so the run stopped there; with no base, code 0 leaves CTs and ST without current, the likely cause (not checked further).
+- ``sink_15m_l018_d140_st320_c2_16_daclaw`` (the DAC's cells replaced by a B-source law: 0.73 uA into CTs a code, a quarter-code base, 1.12 times that at tt and 2.2 times at ff, read from the kit's corner parameter as a stand-in for a unit that tracks device density, flat in temperature): every null lands in codes 2 to 5 (2 to 3 at tt and ss_hot, 3 to 4 at ss_cold and ff_hot), the third order is smallest at 4, 2, 2, 3 and every floor is over +11.7 dBm, but tt's code 2 misses the slope window by 0.01 and the trim's code 1 (+6.41 dBm) gives a figure of merit of 11.2 dB. Against today's DAC this law is the base cut from one unit to a quarter, the unit's temperature slope taken from about +30 % over -20 to 85 C (0.62 to 0.81 uA at ss, 0.85 to 1.09 uA at ff) to none, and its ratio from ss to ff raised from about 1.35 to 2.2.
+
