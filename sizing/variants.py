@@ -273,6 +273,8 @@ VARIANTS = {
     # both: floors +14.4, +19.1, +14.3, +8.0, smallest at 3, 1, 1, 6, but ss_hot has no code
     # in the slope window (its upper product's upper segment 2.68 to 2.74) and S21 11.78 dB there
     "sink_1m_l018_d190_st320_c2_16": sink_candidate(1.0, 0.18, st=320, c2=16, mcas_density=190),
+    # 180 um/mA, between sink_06m_l018_d175 and _d190: floors +8.3, +18.8, +9.6, +9.0, the
+    # third order smallest at 7 at tt and ff_hot, no pick at ss_hot. Failed
     "sink_06m_l018_d180": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=180),
     # sixth round, on sink_15m_l018_d160 (floors +11.1, +22.4, +12.9, +19.5 and every pick
     # over +5 dBm, but ST's g3 on its plateau keeps the third order flat to code 7 at tt and
@@ -335,7 +337,7 @@ VARIANTS = {
     "sink_15m_l018_d140_st320_c2_16_base0": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
         + [edit(DAC_NO_BASE)],
     # nulls at 38, 35, 49 and 128 uA of ST at ss_cold, ss_hot, tt and ff_hot: with K = 20 and a
-    # quarter-code base, 0.73 uA a code puts ss near code 2.3, and 1.12 and 2.2 times that at
+    # quarter-code base, 0.73 uA into CTs a code puts ss near code 2.3, and 1.12 and 2.2 times that at
     # tt and ff put tt near 2.7 and ff_hot near 3.7. Every null lands in codes 2 to 5 (2 to 3 at
     # tt and ss_hot, 3 to 4 at ss_cold and ff_hot; ff_cold's stays above code 7, ST on its
     # plateau), the third order is smallest at 4, 2, 2, 3; every line but the figure of merit,
@@ -343,7 +345,10 @@ VARIANTS = {
     "sink_15m_l018_d140_st320_c2_16_daclaw": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
         + [edit(DAC_LAW, u=0.73, base=0.25, pss=1, ptt=1.12, pff=2.2)],
     # the chosen candidate with x - s 10 mV under and over the next bias's target (XS_OFFSET_V),
-    # twice the spread that bias is to keep to
+    # twice the spread that bias is to keep to. Every floor stays over +11.9 dBm; at -10 mV
+    # ff_hot's null leaves code 7 (x1.05 short, third order smallest at 7), at +10 mV tt's pick
+    # falls to code 0 (figure of merit 11.3 dB); tt's null moves 58, 49, 42 uA, ff_hot's
+    # beyond 177, 128, 105 uA
     "sink_15m_l018_d140_st320_c2_16_xs_m10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
     "sink_15m_l018_d140_st320_c2_16_xs_p10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
     "mt_l018": main_transistor(1.6, 0.18),
