@@ -170,10 +170,13 @@ Failed candidates, with the cause:
 - ``sink_15m_l018_d140_st304_c2_16``: every line but tt's third order, which is flat from code 3 and smallest at code 7.
 - ``sink_15m_l018_d130_st320_c2_16``: S21 12.21 dB at ss_hot, but tt's third order is smallest at code 7 (+12.44 dBm alone against +10.9 to +11.0 at codes 3 to 6).
 - ``sink_15m_l018_d140_st336_c2_16``: S21 11.97 dB at ss_hot.
+- ``sink_14m_l018_d140_st320_c2_16``: 1.4 mA of sink gives S21 12.13 dB at ss_hot, but tt's code 1 leaves the slope window and the trim's code 0 (+6.09 dBm) gives a figure of merit of 11.1 dB.
 
-``sink_15m_l018_d140_st320_c2_16`` meets every line (floors +12.4, +22.9, +24.8, +20.1; smallest third order at codes 3, 1, 1, 5; picks +8.6, +6.8, +10.5, +12.0 and +7.1 dBm at ff_cold; S21 12.07 to 13.65 dB; NF 2.25 dB at tt, 2.76 dB at worst; 9.95 mW; figure of merit 13.5 dB), with thin margins: S21 0.07 dB over 12 dB at ss_hot, tt's minimum 0.07 dB under code 7's, and ss_hot's null between codes 0 and 1. The null's ST current is 49, 38, 35 and 128 uA at tt, ss_cold, ss_hot and ff_hot, and above code 7 at ff_cold (137 uA, ST's g3 x1.18 short, on its plateau); with today's DAC (base one unit, one unit a step, 0.62 to 1.09 uA into CTs a step over the corners, K = 20) that is codes 1.8, 2.0, 1.0 and 4.7 (attempt_sink_15m_l018_d140_st320_c2_16.txt).
+``sink_15m_l018_d140_st320_c2_16`` meets every line (floors +12.4, +22.9, +24.8, +20.1; smallest third order at codes 3, 1, 1, 5; picks +8.6, +6.8, +10.5, +12.0 and +7.1 dBm at ff_cold; S21 12.07 to 13.65 dB; NF 2.25 dB at tt, 2.76 dB at worst; 9.95 mW; figure of merit 13.5 dB), with thin margins: S21 0.07 dB over 12 dB at ss_hot, tt's third order only 0.19 dB smaller at code 3 than at code 7, and ss_hot's null between codes 0 and 1. The null's ST current is 49, 38, 35 and 128 uA at tt, ss_cold, ss_hot and ff_hot, and above code 7 at ff_cold (137 uA, ST's g3 x1.18 short, on its plateau); with today's DAC (base one unit, one unit a step, 0.62 to 1.09 uA into CTs a step over the corners, K = 20) that is codes 1.8, 2.0, 1.0 and 4.7 (attempt_sink_15m_l018_d140_st320_c2_16.txt).
 
 The same candidate with x - s held 10 mV under and over the next bias's target (``..._xs_m10``, ``..._xs_p10``, through XS_OFFSET_V in sizing/variants.py) keeps every floor over +11.9 dBm, but the null at ff_hot moves from 128 uA to beyond code 7 (x1.05 short, so its third order is smallest at code 7) and to 105 uA, and at tt from 49 uA to 58 and 42 uA; at +10 mV tt's code 1 leaves the slope window and the figure of merit falls to 11.3 dB. The next bias's 5 mV target for the spread of x - s is about what this candidate stands.
+
+``sink_15m_l018_d135_st320_c2_16`` (Mcas at 135 um/mA) also meets every line (floors +13.4, +15.0, +19.0, +24.8; smallest third order at 3, 1, 1, 5; picks +8.7, +6.1, +8.1, +12.3 and +6.9 dBm at ff_cold; S21 12.14 to 13.72 dB; NF 2.24 dB at tt, 2.75 dB at worst; 9.94 mW; figure of merit 13.7 dB; nulls at 52, 40, 41 and 126 uA), with 0.07 dB more S21 at ss_hot and ss_hot's null between codes 1 and 2, but with x - s 10 mV low its third order is smallest at code 7 at tt as well as at ff_hot (``..._xs_m10``), and 10 mV high costs the figure of merit as above (11.5 dB).
 
 The DAC was then tried on the model, as edits of the copy's venla_trim only:
 

@@ -315,7 +315,7 @@ VARIANTS = {
     # meets every line: floors +12.4, +22.9, +24.8, +20.1, the third order smallest at 3, 1,
     # 1, 5, picks +8.6, +6.8, +10.5, +12.0 (ff_cold +7.1), S21 12.07 to 13.65 dB, NF 2.25 dB at
     # tt and 2.76 at worst, 9.95 mW, figure of merit 13.5 dB. Thin: S21 0.07 dB over 12 at
-    # ss_hot, tt's minimum 0.07 dB under code 7's, ss_hot's null between codes 0 and 1
+    # ss_hot, tt's third order 0.19 dB smaller at code 3 than at 7, ss_hot's null between codes 0 and 1
     "sink_15m_l018_d140_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
     # ST 304 um: every line but tt's third order, flat from code 3 and smallest at 7. Failed
     "sink_15m_l018_d140_st304_c2_16": sink_candidate(1.5, 0.18, st=304, c2=16, mcas_density=140),
@@ -351,6 +351,22 @@ VARIANTS = {
     # beyond 177, 128, 105 uA
     "sink_15m_l018_d140_st320_c2_16_xs_m10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
     "sink_15m_l018_d140_st320_c2_16_xs_p10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
+    # tenth round, for margin around the chosen candidate: 1.4 mA of sink (Mcas narrower, for
+    # S21 at ss_hot), and 135 um/mA
+    # 1.4 mA: S21 12.13 dB at ss_hot, but tt's code 1 leaves the slope window and the trim's
+    # code 0 gives a figure of merit of 11.1 dB. Failed
+    "sink_14m_l018_d140_st320_c2_16": sink_candidate(1.4, 0.18, st=320, c2=16, mcas_density=140),
+    # 135 um/mA meets every line with a little more margin than 140: floors +13.4, +15.0, +19.0,
+    # +24.8, the third order smallest at 3, 1, 1, 5 (tt's 0.12 dB smaller at 3 than at 7), picks +8.7,
+    # +6.1, +8.1, +12.3 (ff_cold +6.9), S21 12.14 to 13.72 dB, NF 2.24 dB at tt and 2.75 at
+    # worst, 9.94 mW, figure of merit 13.7 dB; nulls at 52, 40, 41 and 126 uA of ST (codes 2.0,
+    # 2.1, 1.4 and 4.6 of today's DAC)
+    "sink_15m_l018_d135_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=135),
+    # the same with x - s 10 mV under and over the target: at -10 mV the third order is smallest
+    # at code 7 at tt and at ff_hot (null beyond code 7, x1.03 short), at +10 mV tt's pick falls
+    # to code 0 (figure of merit 11.5 dB): a little less tolerant than 140 um/mA at -10 mV
+    "sink_15m_l018_d135_st320_c2_16_xs_m10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=135),
+    "sink_15m_l018_d135_st320_c2_16_xs_p10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=135),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
@@ -524,7 +540,8 @@ WIRING_FLOOR = 0.5e-15
 XS_TARGET_V, XS_SLOPE_V_PER_K = 0.42, 0.56e-3
 # candidates judged with x - s this far off the target (V), to see how much error of the
 # next bias a candidate stands; all others hold the target itself
-XS_OFFSET_V = {"sink_15m_l018_d140_st320_c2_16_xs_m10": -0.010, "sink_15m_l018_d140_st320_c2_16_xs_p10": 0.010}
+XS_OFFSET_V = {"sink_15m_l018_d140_st320_c2_16_xs_m10": -0.010, "sink_15m_l018_d140_st320_c2_16_xs_p10": 0.010,
+               "sink_15m_l018_d135_st320_c2_16_xs_m10": -0.010, "sink_15m_l018_d135_st320_c2_16_xs_p10": 0.010}
 
 
 def xs_servo(target):
