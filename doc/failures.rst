@@ -172,7 +172,7 @@ Failed candidates, with the cause:
 - ``sink_15m_l018_d140_st336_c2_16``: S21 11.97 dB at ss_hot.
 - ``sink_14m_l018_d140_st320_c2_16``: 1.4 mA of sink gives S21 12.13 dB at ss_hot, but tt's code 1 leaves the slope window and the trim's code 0 (+6.09 dBm) gives a figure of merit of 11.1 dB.
 
-``sink_15m_l018_d140_st320_c2_16`` meets every line (floors +12.4, +22.9, +24.8, +20.1; smallest third order at codes 3, 1, 1, 5; picks +8.6, +6.8, +10.5, +12.0 and +7.1 dBm at ff_cold; S21 12.07 to 13.65 dB; NF 2.25 dB at tt, 2.76 dB at worst; 9.95 mW; figure of merit 13.5 dB), with thin margins: S21 0.07 dB over 12 dB at ss_hot, tt's third order only 0.19 dB smaller at code 3 than at code 7, and ss_hot's null between codes 0 and 1. The null's ST current is 49, 38, 35 and 128 uA at tt, ss_cold, ss_hot and ff_hot, and above code 7 at ff_cold (137 uA, ST's g3 x1.18 short, on its plateau); with today's DAC (base one unit, one unit a step, 0.62 to 1.09 uA into CTs a step over the corners, K = 20) that is codes 1.8, 2.0, 1.0 and 4.7 (attempt_sink_15m_l018_d140_st320_c2_16.txt).
+``sink_15m_l018_d140_st320_c2_16`` meets every line (floors +12.4, +22.9, +24.8, +20.1; smallest third order at codes 3, 1, 1, 5; picks +8.6, +6.8, +10.5, +12.0 and +7.1 dBm at ff_cold; S21 12.07 to 13.65 dB; NF 2.25 dB at tt, 2.76 dB at worst; 9.95 mW; figure of merit 13.5 dB), with thin margins: S21 0.07 dB over 12 dB at ss_hot, tt's third order only 0.19 dB smaller at code 3 than at code 7, and ss_hot's null between codes 0 and 1. The null's ST current is 49, 38, 35 and 128 uA at tt, ss_cold, ss_hot and ff_hot, and above code 7 at ff_cold (137 uA, ST's g3 x1.18 short, on its plateau); with today's DAC (base one step; a step gives ST 16.6 uA at tt, 12.3 and 16.1 uA at ss_cold and ss_hot, 21.7 and 16.9 uA at ff_hot and ff_cold) that is codes 1.8, 2.0, 1.0 and 4.7 (attempt_sink_15m_l018_d140_st320_c2_16.txt).
 
 The same candidate with x - s held 10 mV under and over the next bias's target (``..._xs_m10``, ``..._xs_p10``, through XS_OFFSET_V in sizing/variants.py) keeps every floor over +11.9 dBm, but the null at ff_hot moves from 128 uA to beyond code 7 (x1.05 short, so its third order is smallest at code 7) and to 105 uA, and at tt from 49 uA to 58 and 42 uA; at +10 mV tt's code 1 leaves the slope window and the figure of merit falls to 11.3 dB. The next bias's 5 mV target for the spread of x - s is about what this candidate stands.
 
@@ -182,5 +182,8 @@ The DAC was then tried on the model, as edits of the copy's venla_trim only:
 
 - ``sink_15m_l018_d140_st320_c2_16_base025`` (the base cell 1 x 4 um, about a quarter unit): the nulls move to codes 2 to 3 at tt and ss_cold, 1 to 2 at ss_hot and 5 to 6 at ff_hot, and the third order is smallest at 3, 2, 2, 5, but tt's code 2 leaves the slope window (its upper product's upper segment 2.78 before the trim's 0.11), the trim picks code 1 (+6.85 dBm) and the figure of merit is 11.65 dB.
 - ``sink_15m_l018_d140_st320_c2_16_base0`` (no base cell): the model bench's operating point failed at ss_cold, so the run stopped there; with no base, code 0 leaves CTs and ST without current, the likely cause (not checked further).
-- ``sink_15m_l018_d140_st320_c2_16_daclaw`` (the DAC's cells replaced by a B-source law: 0.73 uA into CTs a code, a quarter-code base, 1.12 times that at tt and 2.2 times at ff, read from the kit's corner parameter as a stand-in for a unit that tracks device density, flat in temperature): every null lands in codes 2 to 5 (2 to 3 at tt and ss_hot, 3 to 4 at ss_cold and ff_hot), the third order is smallest at 4, 2, 2, 3 and every floor is over +11.7 dBm, but tt's code 2 misses the slope window by 0.01 and the trim's code 1 (+6.41 dBm) gives a figure of merit of 11.2 dB. Against today's DAC this law is the base cut from one unit to a quarter, the unit's temperature slope taken from about +30 % over -20 to 85 C (0.62 to 0.81 uA at ss, 0.85 to 1.09 uA at ff) to none, and its ratio from ss to ff raised from about 1.35 to 2.2.
+- ``sink_15m_l018_d140_st320_c2_16_daclaw`` (the DAC's cells replaced by a B-source law into va: 0.73 uA a code, a quarter-code base, 1.12 times that at tt and 2.2 times at ff, read from the kit's corner parameter as a stand-in for a unit that tracks device density, flat in temperature; ST's current is 15 to 24 times CTs's over the corners, not the width ratio of 20, so ST got 10.4, 13.9, 14.7 and 35.1 uA a code at ss_cold, ss_hot, tt and ff_hot): every null lands in codes 2 to 5 (2 to 3 at tt and ss_hot, 3 to 4 at ss_cold and ff_hot), the third order is smallest at 4, 2, 2, 3 and every floor is over +11.7 dBm, but tt's code 2 misses the slope window by 0.01 and the trim's code 1 (+6.41 dBm) gives a figure of merit of 11.2 dB.
+- ``sink_15m_l018_d140_st320_c2_16_daclaw_t`` (the same law with today's temperature slope kept, +0.28 %/K, a quarter-code base, and the unit 0.81 times tt's at ss and 1.265 times at ff; ST got 15.0, 8.4, 14.7 and 27.3 uA a code at tt, ss_cold, ss_hot and ff_hot): the nulls lie at codes 2 to 3, 4 to 5, 1 to 2 and 4 to 5 there, the third order is smallest at 4, 3, 2, 4, every floor is over +11.8 dBm, and the figure of merit again misses (11.2 dB, tt's code 2 out of the slope window).
+
+In ST's current a code, what the nulls ask of the DAC is this. With a base near a third of a step, the nulls lie in codes 2 to 5 when the step is 9.2 to 21.3 uA at tt, 7.2 to 16.5 at ss_cold, 6.6 to 15.2 at ss_hot and 24.2 to 55.7 at ff_hot. Today's DAC gives 16.6, 12.3, 16.1 and 21.7 uA with a base of a whole step: tt and ss_cold are inside, ss_hot's step is 6 % too large and ff_hot's 11 % too small, so the step's ratio from ss_hot to ff_hot must rise from 1.35 to at least 1.6 (3.7 would centre both at code 3.5), the base fall to about a third of a step, and the temperature slope may stay (ss_cold's and ss_hot's windows both hold today's steps). ff_cold's null (above 137 uA, ST on its g3 plateau at code 7) is out of reach of any DAC at this ST width.
 

@@ -120,6 +120,11 @@ DAC_LAW = (TRIM, r"(?s)^\* base, always on with auxen.*?^cwd0 d0 vss 1f$", "\n".
     "cwva va vss 5f",
     "cwvbp vbp vss 5f"]))
 
+# the same with a temperature slope tc (per K, about 27 C) on the unit
+DAC_LAW_T = (DAC_LAW[0], DAC_LAW[1], DAC_LAW[2].replace(
+    "flat in temperature", "{tc} a kelvin from 27 C").replace(
+    " * u(v(auxen) - 0.5*v(vdd))", " * (1 + {tc}*(temper - 27)) * u(v(auxen) - 0.5*v(vdd))", 1))
+
 
 def edit(rule, **values):
     path, pattern, replacement = rule
@@ -338,12 +343,26 @@ VARIANTS = {
         + [edit(DAC_NO_BASE)],
     # nulls at 38, 35, 49 and 128 uA of ST at ss_cold, ss_hot, tt and ff_hot: with K = 20 and a
     # quarter-code base, 0.73 uA into CTs a code puts ss near code 2.3, and 1.12 and 2.2 times that at
-    # tt and ff put tt near 2.7 and ff_hot near 3.7. Every null lands in codes 2 to 5 (2 to 3 at
+    # tt and ff put tt near 2.7 and ff_hot near 3.7. (ST's current over CTs's is not 20 but about
+    # 15 at ss_cold to 24 at ff_hot, so ST got 10.4, 13.9, 14.7 and 35.1 uA a code at ss_cold,
+    # ss_hot, tt and ff_hot, against 12.3, 16.1, 16.6 and 21.7 from today's DAC.) Every null
+    # lands in codes 2 to 5 (2 to 3 at
     # tt and ss_hot, 3 to 4 at ss_cold and ff_hot; ff_cold's stays above code 7, ST on its
     # plateau), the third order is smallest at 4, 2, 2, 3; every line but the figure of merit,
     # 11.2 dB, as tt's code 2 misses the slope window by 0.01 and the trim picks code 1 (+6.41 dBm)
     "sink_15m_l018_d140_st320_c2_16_daclaw": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
         + [edit(DAC_LAW, u=0.73, base=0.25, pss=1, ptt=1.12, pff=2.2)],
+    # the least move of today's DAC that puts every null in codes 2 to 5: today's DAC gives ST
+    # 12.3 to 16.1 uA a code at ss (cold to hot), 16.6 at tt, 16.9 to 21.7 at ff, about +0.28 %/K;
+    # keep that slope, cut the base to a quarter unit, and take the unit 0.81 times tt's at ss
+    # and 1.265 times at ff (ss to ff 1.56 in place of 1.35), so that ss_hot's null (35 uA)
+    # comes to code 2 and ff_hot's (128 uA) to code 5. Planned with ST's current 20 times CTs's,
+    # which it is not (15 to 24): ST got 15.0, 8.4, 14.7 and 27.3 uA a code at tt, ss_cold,
+    # ss_hot and ff_hot; the nulls lie at codes 2 to 3, 4 to 5, 1 to 2 and 4 to 5, the third
+    # order is smallest at 4, 3, 2, 4, every floor over +11.8 dBm; every line but the figure of merit,
+    # 11.2 dB (tt's code 2 out of the slope window, the trim's code 1 at +6.44 dBm)
+    "sink_15m_l018_d140_st320_c2_16_daclaw_t": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_LAW_T, u=0.83, base=0.25, pss=0.81, ptt=1, pff=1.265, tc=0.0028)],
     # the chosen candidate with x - s 10 mV under and over the next bias's target (XS_OFFSET_V),
     # twice the spread that bias is to keep to. Every floor stays over +11.9 dBm; at -10 mV
     # ff_hot's null leaves code 7 (x1.05 short, third order smallest at 7), at +10 mV tt's pick
