@@ -162,3 +162,45 @@ Sink in the layout script
 -------------------------
 
 The layout script read every x line of venla_core as a four-terminal MOS and stopped with IndexError on a sink candidate's ``xxsink x vss vss rppd`` (design review, finding 41), so ``make layout`` failed in the candidate's copy and ``sizing/variants.py NAME --bench BENCH`` stopped there. It now reads an rppd as its two ends and its substrate and draws it as the kit's rppd PCell draws one stripe, upright right of the ring beside the Mcas rows: its top head on the top Mcas row's x bus through Metal2, its bottom head on the ring by a Metal1 strap. Drawn for the candidate's Mcas (1232 um, 0.18 um, 308 fingers), the dr trunk then failed its assert, because its fixed 3 um of Metal3 carries 6 mA and Mcas carries MT's and ST's 5.94 mA plus the sink's 0.87 mA (x at 0.5 V over 230 ohm/sq, 4 x 10 um). Each trunk is now as tall as its net's current needs, 3 um at least. On a copy with the sink and that Mcas, ``signoff run signoff/venla_core.toml`` passes DRC and LVS, the sink extracted as ``rppd l=10u w=4u`` from x to vss. The circuit as built draws the same polygons as before (KLayout XOR of the two GDS, 19 layers, no difference).
+
+The sink transconductor on the model
+------------------------------------
+
+The fifth attempt varied the sink candidate two knobs at a time and judged it on the floor at four corners, then on the acceptance of the helper's brief: the third order smallest strictly inside codes 1 to 6 at tt, ss_cold, ss_hot and ff_hot, floors of +8 dBm at tt and ss_cold and +6 dBm at ss_hot and ff_hot, IIP3 at the trim's pick of +5 dBm at those four and +3 dBm at ff_cold, S21 12 to 16 dB, S11 at most -10 dB, NF at most 2.4 dB at tt and 3.3 dB everywhere, power at most 10.6 mW at tt and a figure of merit of 12 dB at tt. Every record is ``python3 sizing/variants.py NAME --corners tt,ss_cold,ss_hot,ff_hot,ff_cold --next-bias`` in doc/records/attempt_NAME.txt (model, sparam, noise and power benches; schematic core with the extracted core's wiring lumped on it, match and tank centred at 2.44 GHz, x - s held where the next bias will set it). All figures below are tagged model (IIP3, floors, codes) or schematic (S21, NF, power); floors are listed as tt, ss_cold, ss_hot, ff_hot. The circuit as built on the same footing has floors of +0.5, +3.7, +3.3 and -1.7 dBm and no code in the slope window at ss_hot (attempt_as_built_centred_next_bias.txt; +0.9, +19.0, +3.6 and -1.8 dBm on today's bias, attempt_as_built_centred.txt).
+
+What decided the hot corner is the cascode's pair of terms. With Mcas at 0.18 um and 220 um/mA its current term leaves +0.29 (in 1/mW) across ST's axis at tt, which cancels its charge's -0.18 and ST's charge's -0.15, but only +0.03 at ff_hot, where its charge at x and dr leaves -0.39 (attempt_sink_06m_l018.txt, terms tables). A split of the cascode's current term by monomial (a scratch run of the model on sink_06m_l018_st320, not kept) shows it as the small difference of Mcas's second-order mixing (+0.63 across at ff_hot) and its vgs-vds cross terms (-0.75), with its own g3 and body terms adding +0.24 at tt and +0.18 at ff_hot. A narrower Mcas at 0.18 um, in stronger inversion, keeps that current term's quadrature at ff_hot (+0.43 at 160 um/mA, 0.84 of tt's, against 0.10 of tt's at 220 um/mA); more sink shrinks all of Mcas's terms at tt and the slow corners; and a wider ST lifts its g3 off its plateau. The candidate that meets every line needs all three: 1.5 mA of sink, Mcas at 0.18 um and 140 um/mA, ST 320 um.
+
+Failed candidates, with the cause:
+
+- ``sink_06m_l018`` (no tap): floors +21.7, +15.2, +10.1, +3.3; ff_hot fails on the cascode's charge above (attempt_sink_06m_l018.txt).
+- ``sink_06m_l018_tap05``, ``sink_1m_l018_tap05``, ``sink_06m_l018_tap07``, ``sink_06m_l018_tap03``, ``sink_06m_l016_tap03``: the tap lifts ff_hot's floor (+4.9 at a = 0.7, +6.4 and +7.0 at 0.5, +8.6 and +11.2 at 0.3) but makes ST stronger at the slow corners, whose nulls fall to codes 0 to 1 or under code 0 (15 uA of ST at ss_cold with a = 0.5), whose third order is smallest at code 0 at a = 0.3 and 0.5, and whose floors fall to +4.3 to +11.3; ff_hot's third order stays smallest at code 7 at a = 0.5 and 0.7, with its pick at +2.6 to +3.8 dBm.
+- ``sink_06m_l013_tap05``, ``sink_06m_l015_tap05``, ``sink_06m_l013``, ``sink_06m_l015``, ``sink_06m_l016``: a shorter Mcas at the same W/L has about half the gate charge, which lifts ff_hot at 0.13 um (+7.7, and +17.4 with the tap) but leaves the current term's quadrature at tt uncancelled (the rest +0.34 and +0.49 across at 0.13 um), so tt falls to +3.3 to +11.2 over 0.13 to 0.16 um, while ff_hot stays at +3.8 to +4.7 at 0.15 and 0.16 um without the tap.
+- ``sink_06m_l018_st320``, ``sink_1m_l018_st320``, ``sink_15m_l018_st320``: a wider ST or more sink leaves ff_hot at +3.9 to +4.7, since neither moves the cascode's quadrature there, and the wider Mcas of the larger sinks takes S21 to 11.1 to 11.7 dB at ss_hot.
+- ``sink_06m_l018_d160``, ``sink_06m_l018_d175``, ``sink_06m_l018_d180``, ``sink_06m_l018_d190``: Mcas's density alone trades tt against ff_hot (+6.9 and +23.9 at 160 um/mA, +10.0 and +6.6 at 190); where both floors hold, ST's g3 sits on its plateau from code 4, so tt's third order is flat to code 7 and ff_hot's null is out of reach (x1.44 at code 7 at 190 um/mA), and ss_hot's fifth order leaves no code in the slope window.
+- ``sink_1m_l018_d160``, ``sink_1m_l018_d190``: the same plateau; tt's pick falls to code 0 (+4.8 dBm) at 160 um/mA, ss_hot has no pick at 190.
+- ``sink_15m_l018_d160``: every floor (+11.1, +22.4, +12.9, +19.5) and every pick over +5 dBm, but the third order is smallest at code 7 at tt and ff_hot (ST on its plateau), and the sparam and noise benches' operating point failed at ss_cold, code 2, with the next-bias stand-in's servo in place (the model bench ran).
+- ``sink_06m_l018_d190_st320_c2_16``, ``sink_1m_l018_d190_st320_c2_16``: ST 320 um gives tt a clear minimum at code 3, but ss_hot has no code in the slope window (its upper product's upper segment reads 2.68 to 2.74) and ff_hot's null stays above code 7 at 190 um/mA.
+- ``sink_15m_l018_d160_st320_c2_16``, ``sink_15m_l018_d160_st320_c2_14``, ``sink_15m_l018_d160_st320_c2_20``: every floor and the smallest third order inside at all four corners, but S21 at ss_hot is 11.77 to 11.83 dB; C2 from 14 to 20 um does not move it (the tap of C1 and C2 is at its flat optimum), and tt's code 1 misses the slope window by 0.01, so the trim takes code 0 and the figure of merit is 10.8 dB with C2 16 um; with C2 14 um no code of ss_hot lies in the slope window.
+- ``sink_15m_l018_d160_tap07``, ``sink_15m_l018_d160_st320_tap07``: the light tap in place of or beside the width; tt's floor +7.7, or ss_hot's third order smallest at code 0.
+- ``sink_15m_l018_d160_st288_c2_16``, ``sink_15m_l018_d150_st288_c2_16``, ``sink_15m_l018_d150_st304_c2_16``, ``sink_12m_l018_d160_st320_c2_16``: a narrower ST or less sink gives S21 back (12.00 to 12.17 dB at ss_hot) but leaves ff_hot's null short at code 7 (x1.05 to x1.07), so its third order is smallest there; 304 um also has tt's pick at code 0.
+- ``sink_15m_l018_d150_st320_c2_16``: S21 11.95 dB at ss_hot and tt's pick at code 0 (figure of merit 10.9 dB).
+- ``sink_15m_l018_d140_st304_c2_16``: every line but tt's third order, which is flat from code 3 and smallest at code 7.
+- ``sink_15m_l018_d130_st320_c2_16``: S21 12.21 dB at ss_hot, but tt's third order is smallest at code 7 (+12.44 dBm alone against +10.9 to +11.0 at codes 3 to 6).
+- ``sink_15m_l018_d140_st336_c2_16``: S21 11.97 dB at ss_hot.
+- ``sink_14m_l018_d140_st320_c2_16``: 1.4 mA of sink gives S21 12.13 dB at ss_hot, but tt's code 1 leaves the slope window and the trim's code 0 (+6.09 dBm) gives a figure of merit of 11.1 dB.
+
+``sink_15m_l018_d140_st320_c2_16`` meets every line (floors +12.4, +22.9, +24.8, +20.1; smallest third order at codes 3, 1, 1, 5; picks +8.6, +6.8, +10.5, +12.0 and +7.1 dBm at ff_cold; S21 12.07 to 13.65 dB; NF 2.25 dB at tt, 2.76 dB at worst; 9.95 mW; figure of merit 13.5 dB), with thin margins: S21 0.07 dB over 12 dB at ss_hot, tt's third order only 0.19 dB smaller at code 3 than at code 7, and ss_hot's null between codes 0 and 1. The null's ST current is 49, 38, 35 and 128 uA at tt, ss_cold, ss_hot and ff_hot, and above code 7 at ff_cold (137 uA, ST's g3 x1.18 short, on its plateau); with today's DAC (base one step; a step gives ST 16.6 uA at tt, 12.3 and 16.1 uA at ss_cold and ss_hot, 21.7 and 16.9 uA at ff_hot and ff_cold) that is codes 1.8, 2.0, 1.0 and 4.7 (attempt_sink_15m_l018_d140_st320_c2_16.txt).
+
+The same candidate with x - s held 10 mV under and over the next bias's target (``..._xs_m10``, ``..._xs_p10``, through XS_OFFSET_V in sizing/variants.py) keeps every floor over +11.9 dBm, but the null at ff_hot moves from 128 uA to beyond code 7 (x1.05 short, so its third order is smallest at code 7) and to 105 uA, and at tt from 49 uA to 58 and 42 uA; at +10 mV tt's code 1 leaves the slope window and the figure of merit falls to 11.3 dB. The next bias's 5 mV target for the spread of x - s is about what this candidate stands.
+
+``sink_15m_l018_d135_st320_c2_16`` (Mcas at 135 um/mA) also meets every line (floors +13.4, +15.0, +19.0, +24.8; smallest third order at 3, 1, 1, 5; picks +8.7, +6.1, +8.1, +12.3 and +6.9 dBm at ff_cold; S21 12.14 to 13.72 dB; NF 2.24 dB at tt, 2.75 dB at worst; 9.94 mW; figure of merit 13.7 dB; nulls at 52, 40, 41 and 126 uA), with 0.07 dB more S21 at ss_hot and ss_hot's null between codes 1 and 2, but with x - s 10 mV low its third order is smallest at code 7 at tt as well as at ff_hot (``..._xs_m10``), and 10 mV high costs the figure of merit as above (11.5 dB).
+
+The DAC was then tried on the model, as edits of the copy's venla_trim only:
+
+- ``sink_15m_l018_d140_st320_c2_16_base025`` (the base cell 1 x 4 um, about a quarter unit): the nulls move to codes 2 to 3 at tt and ss_cold, 1 to 2 at ss_hot and 5 to 6 at ff_hot, and the third order is smallest at 3, 2, 2, 5, but tt's code 2 leaves the slope window (its upper product's upper segment 2.78 before the trim's 0.11), the trim picks code 1 (+6.85 dBm) and the figure of merit is 11.65 dB.
+- ``sink_15m_l018_d140_st320_c2_16_base0`` (no base cell): the model bench's operating point failed at ss_cold, so the run stopped there; with no base, code 0 leaves CTs and ST without current, the likely cause (not checked further).
+- ``sink_15m_l018_d140_st320_c2_16_daclaw`` (the DAC's cells replaced by a B-source law into va: 0.73 uA a code, a quarter-code base, 1.12 times that at tt and 2.2 times at ff, read from the kit's corner parameter as a stand-in for a unit that tracks device density, flat in temperature; ST's current is 15 to 24 times CTs's over the corners, not the width ratio of 20, so ST got 10.4, 13.9, 14.7 and 35.1 uA a code at ss_cold, ss_hot, tt and ff_hot): every null lands in codes 2 to 5 (2 to 3 at tt and ss_hot, 3 to 4 at ss_cold and ff_hot), the third order is smallest at 4, 2, 2, 3 and every floor is over +11.7 dBm, but tt's code 2 misses the slope window by 0.01 and the trim's code 1 (+6.41 dBm) gives a figure of merit of 11.2 dB.
+- ``sink_15m_l018_d140_st320_c2_16_daclaw_t`` (the same law with today's temperature slope kept, +0.28 %/K, a quarter-code base, and the unit 0.81 times tt's at ss and 1.265 times at ff; ST got 15.0, 8.4, 14.7 and 27.3 uA a code at tt, ss_cold, ss_hot and ff_hot): the nulls lie at codes 2 to 3, 4 to 5, 1 to 2 and 4 to 5 there, the third order is smallest at 4, 3, 2, 4, every floor is over +11.8 dBm, and the figure of merit again misses (11.2 dB, tt's code 2 out of the slope window).
+
+In ST's current a code, what the nulls ask of the DAC is this. With a base near a third of a step, the nulls lie in codes 2 to 5 when the step is 9.2 to 21.3 uA at tt, 7.2 to 16.5 at ss_cold, 6.6 to 15.2 at ss_hot and 24.2 to 55.7 at ff_hot. Today's DAC gives 16.6, 12.3, 16.1 and 21.7 uA with a base of a whole step: tt and ss_cold are inside, ss_hot's step is 6 % too large and ff_hot's 11 % too small, so the step's ratio from ss_hot to ff_hot must rise from 1.35 to at least 1.6 (3.7 would centre both at code 3.5), the base fall to about a third of a step, and the temperature slope may stay (ss_cold's and ss_hot's windows both hold today's steps). ff_cold's null (above 137 uA, ST on its g3 plateau at code 7) is out of reach of any DAC at this ST width.
+

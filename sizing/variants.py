@@ -96,6 +96,36 @@ REPLICA = (BIAS, r"^xcasreplica vcas vcas top vss sg13_lv_nmos w=14u l=0.13u ng=
 X_SINK = (CORE, r"^(xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8)$",
           "\\1\n\n* DC sink at x: Mcas carries (x - vss) / R more than the pair\nxxsink x vss vss rppd w={w}u l={l}u")
 
+# the DAC's base cell in the copy's venla_trim (a DAC law tried on the model, never in ip/):
+# l = 4 um makes it about a quarter of a unit; DAC_NO_BASE leaves code 0 with no current
+TRIM = "ip/venla_trim.sp"
+DAC_BASE = (TRIM, r"^xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 .*$",
+            "xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l={l}u ng=1 $ base of about 1/{l} unit (sizing/variants.py)")
+DAC_NO_BASE = (TRIM, r"^xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 .*$",
+               "* base cell left out (sizing/variants.py): code 0 carries no current")
+# the DAC's cells replaced by a law: ST's current K u (base + code) p from vdd into va, with p
+# one factor for each process of the kit's corners (read from its corner parameter
+# sg13g2_lv_nmos_dphibo: 1.207 ss, 0.9915 tt, 0.8137 ff), a stand-in for a unit that tracks
+# device density, and no temperature slope. Never a circuit of the IP.
+DAC_LAW = (TRIM, r"(?s)^\* base, always on with auxen.*?^cwd0 d0 vss 1f$", "\n".join([
+    "* DAC law stand-in (sizing/variants.py): {u} uA into CTs a code, base {base} codes, times {pss} at ss,",
+    "* {ptt} at tt and {pff} at ff, flat in temperature; the pins switch it as the cells would",
+    "bdac vdd va i = {{{u}e-6*(sg13g2_lv_nmos_dphibo > 1.1 ? {pss} : (sg13g2_lv_nmos_dphibo > 0.9 ? {ptt} : {pff}))}}"
+    " * ({base} + 4*u(v(t2) - 0.5*v(vdd)) + 2*u(v(t1) - 0.5*v(vdd)) + u(v(t0) - 0.5*v(vdd)))"
+    " * u(v(auxen) - 0.5*v(vdd))",
+    "",
+    "* auxen low: hold va at vss",
+    "xpd va ab vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+    "",
+    "* estimated wire loads",
+    "cwva va vss 5f",
+    "cwvbp vbp vss 5f"]))
+
+# the same with a temperature slope tc (per K, about 27 C) on the unit
+DAC_LAW_T = (DAC_LAW[0], DAC_LAW[1], DAC_LAW[2].replace(
+    "flat in temperature", "{tc} a kelvin from 27 C").replace(
+    " * u(v(auxen) - 0.5*v(vdd))", " * (1 + {tc}*(temper - 27)) * u(v(auxen) - 0.5*v(vdd))", 1))
+
 
 def edit(rule, **values):
     path, pattern, replacement = rule
@@ -177,9 +207,186 @@ def main_transistor_replicas(finger):
 
 VARIANTS = {
     "as_built": [],
-    # the sink transconductor, judged centred and wire-loaded with --next-bias
+    # the sink transconductor, judged centred and wire-loaded with --next-bias, five corners
+    # (doc/records/attempt_NAME.txt). Floors below are tt, ss_cold, ss_hot, ff_hot in dBm.
+    # No tap: floors +21.7, +15.2, +10.1, +3.3; smallest third order at 5, 2, 1, 6. Fails at
+    # ff_hot, where Mcas's charge leaves -0.39 across ST's axis and its current term only +0.03.
     "sink_06m_l018": sink_candidate(0.6, 0.18, st=256, c2=18),
+    # floors +26.5, +8.5, +7.0, +6.4, but the tap makes ST stronger at ss, whose third order is
+    # then smallest at code 0 (null at 15 uA at ss_cold, under code 0 at ss_hot), and at 7 at ff_hot
     "sink_06m_l018_tap05": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.5),
+    # first round, two knobs at a time against sink_06m_l018_tap05: Mcas's length toward
+    # ff_hot (finding 43). Failed: tt falls to +3.3 and +4.8 (the cascode's current term
+    # leaves +0.49 across there), ss_hot to +5.4 and +3.7, while ff_hot rises to +17.4 and +10.1
+    "sink_06m_l013_tap05": sink_candidate(0.6, 0.13, st=256, c2=18, tap=0.5),
+    "sink_06m_l015_tap05": sink_candidate(0.6, 0.15, st=256, c2=18, tap=0.5),
+    # more sink: Mcas wider at its density, so x swings less at every corner. Failed: floors
+    # +16.4, +11.3, +8.0, +7.0, but the third order smallest at 0, 0 and 7 as with the 0.6 mA
+    "sink_1m_l018_tap05": sink_candidate(1.0, 0.18, st=256, c2=18, tap=0.5),
+    # the tap nearer the top (a = 0.7). Failed: ff_hot's floor +4.9, the third order at 7 there
+    "sink_06m_l018_tap07": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.7),
+    # second round: no tap (sink_06m_l018 lines up tt, ss_cold and ss_hot, loses ff_hot to
+    # Mcas's charge), Mcas shorter for a smaller charge at dr, or a tap further down.
+    # Failed: 0.15 and 0.16 um give ff_hot only +4.7 and +3.8 and cost tt (+8.0, +11.2)
+    "sink_06m_l015": sink_candidate(0.6, 0.15, st=256, c2=18),
+    "sink_06m_l016": sink_candidate(0.6, 0.16, st=256, c2=18),
+    # a = 0.3 lifts ff_hot (+11.2 at 0.16 um, +8.6 at 0.18 um, null at 123 to 141 uA) but takes
+    # the ss floors to +4.3 to +7.8 and their nulls under code 0. Failed
+    "sink_06m_l016_tap03": sink_candidate(0.6, 0.16, st=256, c2=18, tap=0.3),
+    "sink_06m_l018_tap03": sink_candidate(0.6, 0.18, st=256, c2=18, tap=0.3),
+    # ST wider, so that its g3 keeps rising with current at ff_hot's high codes: floors +23.2,
+    # +17.2, +11.0, +3.9, smallest at 3, 1, 1, 6, but ff_hot's floor is unchanged and S21
+    # falls to 11.71 dB at ss_hot. Failed
+    "sink_06m_l018_st320": sink_candidate(0.6, 0.18, st=320, c2=18),
+    # third round: the hot corner's across part is Mcas's charge at x and dr (qs, qd) with
+    # its current term near zero there; less of Mcas's gate (shorter, or narrower at a higher
+    # density), or more sink, so that x swings less and every Mcas term falls.
+    # 0.13 um: ss_cold +29.7, ff_hot +7.7, but tt +4.7 (rest +0.34 across). Failed
+    "sink_06m_l013": sink_candidate(0.6, 0.13, st=256, c2=18),
+    # 896 um at 0.18 um (160 um/mA): ff_hot +23.9 and ss_cold +16.4, but tt +6.9 and ss_hot
+    # +7.7: the current term's quadrature now holds at ff_hot (+0.43) and overshoots at tt (+0.51)
+    "sink_06m_l018_d160": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=160),
+    # 1 and 1.5 mA with ST 320 um: ss floors +14.7 to +25.7, ff_hot still +4.3 and +4.7 (the
+    # current term stays near zero there), S21 11.1 to 11.7 dB at ss_hot. Failed
+    "sink_1m_l018_st320": sink_candidate(1.0, 0.18, st=320, c2=18),
+    "sink_15m_l018_st320": sink_candidate(1.5, 0.18, st=320, c2=18),
+    # fourth round: Mcas's density sets how its current term's quadrature holds up at ff_hot
+    # (0.10 of tt's at 220 um/mA, 0.84 at 160); between the two, and 160 with more sink
+    # so that x swings less and the current term shrinks at tt as well.
+    # 190 um/mA: floors +10.0, +14.7, +10.1, +6.6, the first to meet all four, but ST's g3 on
+    # its plateau leaves tt's third order flat to code 7 and ff_hot's null out of reach (x1.44
+    # at code 7), and ss_hot's fifth order leaves no code in the slope window. Failed
+    "sink_06m_l018_d190": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=190),
+    # 175 and 180 um/mA: tt's floor +7.8 and +8.3, ff_hot's +10.9 and +9.0; same failures
+    "sink_06m_l018_d175": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=175),
+    # 160 um/mA with 1 mA: floors +8.4, +15.8, +9.5, +22.8, tt picks code 0 (+4.8 dBm) as the
+    # slopes leave the window from code 2 up. Failed
+    "sink_1m_l018_d160": sink_candidate(1.0, 0.18, st=256, c2=18, mcas_density=160),
+    # 1.5 mA: floors +11.1, +22.4, +12.9, +19.5 and picks +8.7, +7.8, +7.6, +7.3 (ff_cold +5.1),
+    # but the third order is smallest at code 7 at tt (flat from code 4, ST on its plateau) and
+    # at ff_hot (short of the null by x1.21); the sparam and noise benches' operating point
+    # failed at ss_cold, code 2 (the stand-in's servo). Failed
+    "sink_15m_l018_d160": sink_candidate(1.5, 0.18, st=256, c2=18, mcas_density=160),
+    # fifth round, on sink_06m_l018_d190 (floors met at the four corners): ST's g3 sits on its
+    # plateau from code 4 up (tt's third order flat over 4 to 7, ff_hot's null out of reach at
+    # code 7 by x1.44), so ST 320 um with C2 16 um for the gain its gate costs; 1 mA of sink
+    # for ss_hot, where the fifth order leaves no code in the slope window
+    # ST 320: floors +10.8, +20.9, +11.1, +7.9, smallest at 3, 1, 1, 7; ss_hot has no code in
+    # the slope window. Failed
+    "sink_06m_l018_d190_st320_c2_16": sink_candidate(0.6, 0.18, st=320, c2=16, mcas_density=190),
+    # 1 mA: ss_hot still without a pick, ff_hot +6.8 and at code 7. Failed
+    "sink_1m_l018_d190": sink_candidate(1.0, 0.18, st=256, c2=18, mcas_density=190),
+    # both: floors +14.4, +19.1, +14.3, +8.0, smallest at 3, 1, 1, 6, but ss_hot has no code
+    # in the slope window (its upper product's upper segment 2.68 to 2.74) and S21 11.78 dB there
+    "sink_1m_l018_d190_st320_c2_16": sink_candidate(1.0, 0.18, st=320, c2=16, mcas_density=190),
+    # 180 um/mA, between sink_06m_l018_d175 and _d190: floors +8.3, +18.8, +9.6, +9.0, the
+    # third order smallest at 7 at tt and ff_hot, no pick at ss_hot. Failed
+    "sink_06m_l018_d180": sink_candidate(0.6, 0.18, st=256, c2=18, mcas_density=180),
+    # sixth round, on sink_15m_l018_d160 (floors +11.1, +22.4, +12.9, +19.5 and every pick
+    # over +5 dBm, but ST's g3 on its plateau keeps the third order flat to code 7 at tt and
+    # short of the null at ff_hot): more ST term per code, from a wider ST (C2 smaller for
+    # its gate's gain) or from a light tap, which costs no gain
+    # floors +12.2, +21.2, +13.3, +26.2, smallest at 2, 1, 1, 6, picks +6.3, +8.5, +7.1, +9.8
+    # (ff_cold +7.0); misses S21 at ss_hot (11.83 dB) and the figure of merit (10.8 dB: tt's
+    # code 1, +8.7 dBm, misses the slope window by 0.01, so the trim takes code 0)
+    "sink_15m_l018_d160_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=160),
+    # C2 14 um: S21 unchanged (11.83 dB at ss_hot), ss_hot without a pick. Failed
+    "sink_15m_l018_d160_st320_c2_14": sink_candidate(1.5, 0.18, st=320, c2=14, mcas_density=160),
+    # the tap instead of the width: tt's floor +7.7, ss_hot without a pick. Failed
+    "sink_15m_l018_d160_tap07": sink_candidate(1.5, 0.18, st=256, c2=18, tap=0.7, mcas_density=160),
+    # both: ff_hot's null at code 2 to 3 (+46.8), but ss_hot's third order at code 0 and its
+    # pick +4.4 dBm. Failed
+    "sink_15m_l018_d160_st320_tap07": sink_candidate(1.5, 0.18, st=320, c2=16, tap=0.7, mcas_density=160),
+    # seventh round, on sink_15m_l018_d160_st320_c2_16 (every floor and pick met, the third
+    # order smallest at 2, 1, 1, 6; S21 11.83 dB at ss_hot, and tt's pick at code 0 for the
+    # slope window, so the figure of merit 10.8 dB): gain at ss_hot from a narrower ST, a
+    # larger C2 (14 and 16 um give the same S21), a little less sink, or a narrower Mcas
+    # ST 288 um: S21 12.04 dB at ss_hot, every line met but ff_hot's third order, smallest at
+    # code 7 (ST's g3 short by x1.07 there). Failed
+    "sink_15m_l018_d160_st288_c2_16": sink_candidate(1.5, 0.18, st=288, c2=16, mcas_density=160),
+    # C2 20 um: S21 11.77 dB at ss_hot (C2 is past its flat optimum). Failed
+    "sink_15m_l018_d160_st320_c2_20": sink_candidate(1.5, 0.18, st=320, c2=20, mcas_density=160),
+    # 1.2 mA: S21 12.00 dB at ss_hot, ff_hot's third order smallest at 7, tt picks code 0. Failed
+    "sink_12m_l018_d160_st320_c2_16": sink_candidate(1.2, 0.18, st=320, c2=16, mcas_density=160),
+    # 150 um/mA: ff_hot's null at codes 4 to 5 (+36.0), S21 11.95 dB at ss_hot, tt picks code 0
+    # (figure of merit 10.9 dB). Failed
+    "sink_15m_l018_d150_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=150),
+    # eighth round: a narrower Mcas gave ss_hot's gain back (11.95 dB at 150 um/mA) and took
+    # ff_hot's null to codes 4 to 5, a narrower ST (288 um) gave 12.04 dB but left ff_hot short
+    # at code 7; both together, and 140 um/mA
+    # 304 and 288 um at 150 um/mA: ff_hot's third order smallest at code 7 (x1.05 and x1.07
+    # short), and 304 um has tt's pick at code 0. Failed
+    "sink_15m_l018_d150_st304_c2_16": sink_candidate(1.5, 0.18, st=304, c2=16, mcas_density=150),
+    "sink_15m_l018_d150_st288_c2_16": sink_candidate(1.5, 0.18, st=288, c2=16, mcas_density=150),
+    # meets every line: floors +12.4, +22.9, +24.8, +20.1, the third order smallest at 3, 1,
+    # 1, 5, picks +8.6, +6.8, +10.5, +12.0 (ff_cold +7.1), S21 12.07 to 13.65 dB, NF 2.25 dB at
+    # tt and 2.76 at worst, 9.95 mW, figure of merit 13.5 dB. Thin: S21 0.07 dB over 12 at
+    # ss_hot, tt's third order 0.19 dB smaller at code 3 than at 7, ss_hot's null between codes 0 and 1
+    "sink_15m_l018_d140_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
+    # ST 304 um: every line but tt's third order, flat from code 3 and smallest at 7. Failed
+    "sink_15m_l018_d140_st304_c2_16": sink_candidate(1.5, 0.18, st=304, c2=16, mcas_density=140),
+    # ninth round, around sink_15m_l018_d140_st320_c2_16: 130 um/mA for gain at ss_hot, ST 336
+    # um for a deeper tt minimum; then the DAC on the model (edits of the copy's venla_trim):
+    # its base cut to a quarter unit and to none, so that ss_hot's null (35 uA, between codes
+    # 0 and 1) moves up the codes, and a law that follows the null over process
+    # 130 um/mA: S21 12.21 dB at ss_hot, but tt's third order smallest at code 7 (+12.44 dBm
+    # alone, +11.04 at code 3, +10.9 to +11.0 between). Failed
+    "sink_15m_l018_d130_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=130),
+    # ST 336 um: S21 11.97 dB at ss_hot. Failed
+    "sink_15m_l018_d140_st336_c2_16": sink_candidate(1.5, 0.18, st=336, c2=16, mcas_density=140),
+    # a quarter-unit base: nulls at codes 2 to 3 (tt, ss_cold), 1 to 2 (ss_hot), 5 to 6 (ff_hot),
+    # every line but the figure of merit, 11.65 dB: tt's code 2 misses the slope window, so the
+    # trim picks code 1 (+6.85 dBm)
+    "sink_15m_l018_d140_st320_c2_16_base025": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_BASE, l=4)],
+    # no base: the model bench's operating point failed at ss_cold (the record ends there). Failed
+    "sink_15m_l018_d140_st320_c2_16_base0": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_NO_BASE)],
+    # nulls at 38, 35, 49 and 128 uA of ST at ss_cold, ss_hot, tt and ff_hot: with K = 20 and a
+    # quarter-code base, 0.73 uA into CTs a code puts ss near code 2.3, and 1.12 and 2.2 times that at
+    # tt and ff put tt near 2.7 and ff_hot near 3.7. (ST's current over CTs's is not 20 but about
+    # 15 at ss_cold to 24 at ff_hot, so ST got 10.4, 13.9, 14.7 and 35.1 uA a code at ss_cold,
+    # ss_hot, tt and ff_hot, against 12.3, 16.1, 16.6 and 21.7 from today's DAC.) Every null
+    # lands in codes 2 to 5 (2 to 3 at
+    # tt and ss_hot, 3 to 4 at ss_cold and ff_hot; ff_cold's stays above code 7, ST on its
+    # plateau), the third order is smallest at 4, 2, 2, 3; every line but the figure of merit,
+    # 11.2 dB, as tt's code 2 misses the slope window by 0.01 and the trim picks code 1 (+6.41 dBm)
+    "sink_15m_l018_d140_st320_c2_16_daclaw": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_LAW, u=0.73, base=0.25, pss=1, ptt=1.12, pff=2.2)],
+    # the least move of today's DAC that puts every null in codes 2 to 5: today's DAC gives ST
+    # 12.3 to 16.1 uA a code at ss (cold to hot), 16.6 at tt, 16.9 to 21.7 at ff, about +0.28 %/K;
+    # keep that slope, cut the base to a quarter unit, and take the unit 0.81 times tt's at ss
+    # and 1.265 times at ff (ss to ff 1.56 in place of 1.35), so that ss_hot's null (35 uA)
+    # comes to code 2 and ff_hot's (128 uA) to code 5. Planned with ST's current 20 times CTs's,
+    # which it is not (15 to 24): ST got 15.0, 8.4, 14.7 and 27.3 uA a code at tt, ss_cold,
+    # ss_hot and ff_hot; the nulls lie at codes 2 to 3, 4 to 5, 1 to 2 and 4 to 5, the third
+    # order is smallest at 4, 3, 2, 4, every floor over +11.8 dBm; every line but the figure of merit,
+    # 11.2 dB (tt's code 2 out of the slope window, the trim's code 1 at +6.44 dBm)
+    "sink_15m_l018_d140_st320_c2_16_daclaw_t": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
+        + [edit(DAC_LAW_T, u=0.83, base=0.25, pss=0.81, ptt=1, pff=1.265, tc=0.0028)],
+    # the chosen candidate with x - s 10 mV under and over the next bias's target (XS_OFFSET_V),
+    # twice the spread that bias is to keep to. Every floor stays over +11.9 dBm; at -10 mV
+    # ff_hot's null leaves code 7 (x1.05 short, third order smallest at 7), at +10 mV tt's pick
+    # falls to code 0 (figure of merit 11.3 dB); tt's null moves 58, 49, 42 uA, ff_hot's
+    # beyond 177, 128, 105 uA
+    "sink_15m_l018_d140_st320_c2_16_xs_m10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
+    "sink_15m_l018_d140_st320_c2_16_xs_p10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140),
+    # tenth round, for margin around the chosen candidate: 1.4 mA of sink (Mcas narrower, for
+    # S21 at ss_hot), and 135 um/mA
+    # 1.4 mA: S21 12.13 dB at ss_hot, but tt's code 1 leaves the slope window and the trim's
+    # code 0 gives a figure of merit of 11.1 dB. Failed
+    "sink_14m_l018_d140_st320_c2_16": sink_candidate(1.4, 0.18, st=320, c2=16, mcas_density=140),
+    # 135 um/mA meets every line with a little more margin than 140: floors +13.4, +15.0, +19.0,
+    # +24.8, the third order smallest at 3, 1, 1, 5 (tt's 0.12 dB smaller at 3 than at 7), picks +8.7,
+    # +6.1, +8.1, +12.3 (ff_cold +6.9), S21 12.14 to 13.72 dB, NF 2.24 dB at tt and 2.75 at
+    # worst, 9.94 mW, figure of merit 13.7 dB; nulls at 52, 40, 41 and 126 uA of ST (codes 2.0,
+    # 2.1, 1.4 and 4.6 of today's DAC)
+    "sink_15m_l018_d135_st320_c2_16": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=135),
+    # the same with x - s 10 mV under and over the target: at -10 mV the third order is smallest
+    # at code 7 at tt and at ff_hot (null beyond code 7, x1.03 short), at +10 mV tt's pick falls
+    # to code 0 (figure of merit 11.5 dB): a little less tolerant than 140 um/mA at -10 mV
+    "sink_15m_l018_d135_st320_c2_16_xs_m10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=135),
+    "sink_15m_l018_d135_st320_c2_16_xs_p10": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=135),
     "mt_l018": main_transistor(1.6, 0.18),
     "mt_l020": main_transistor(1.6, 0.2),
     "mt_l018_st320": main_transistor(1.6, 0.18) + [edit(ST, w=320, n=160)],
@@ -351,17 +558,26 @@ WIRING_FLOOR = 0.5e-15
 # vcas keeps its own decoupling at RF; the bias block's vcas output is left
 # on a node of its own. Candidates only, never a circuit of the IP.
 XS_TARGET_V, XS_SLOPE_V_PER_K = 0.42, 0.56e-3
-XS_SERVO = [
-    (CORE, r"^\.ends venla_core$", "\n".join([
+# candidates judged with x - s this far off the target (V), to see how much error of the
+# next bias a candidate stands; all others hold the target itself
+XS_OFFSET_V = {"sink_15m_l018_d140_st320_c2_16_xs_m10": -0.010, "sink_15m_l018_d140_st320_c2_16_xs_p10": 0.010,
+               "sink_15m_l018_d135_st320_c2_16_xs_m10": -0.010, "sink_15m_l018_d135_st320_c2_16_xs_p10": 0.010}
+
+
+def xs_servo(target):
+    """The stand-in's edits, holding x - s at target + XS_SLOPE_V_PER_K (T - 27 C)."""
+    return [(CORE, r"^\.ends venla_core$", "\n".join([
         "* stand-in for the next bias: x - s held at DC by a servo on vcas",
-        f"bxserror xserror 0 v = {XS_TARGET_V} + {XS_SLOPE_V_PER_K} * (temper - 27) - (v(x) - v(s))",
+        f"bxserror xserror 0 v = {target} + {XS_SLOPE_V_PER_K} * (temper - 27) - (v(x) - v(s))",
         "rxsfilter xserror xsfiltered 1e9 noisy=0",
         "cxsfilter xsfiltered 0 1",
         "bxsdrive xsdrive 0 v = 0.9 + 1000 * v(xsfiltered)",
         "rxsdrive xsdrive vcas 2k noisy=0",
         ".ends venla_core"])),
-    (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias"),
-]
+        (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias")]
+
+
+XS_SERVO = xs_servo(XS_TARGET_V)
 
 
 def wiring() -> dict:
@@ -466,14 +682,15 @@ def prepared(name: str, next_bias: bool) -> tuple[Path, list[str]]:
     x - s stand-in, its match and tank centred; and the lines that say so."""
     loads = wiring()
     guard, source = guard_for(name)
+    target = round(XS_TARGET_V + XS_OFFSET_V.get(name, 0.0), 4)
     # the copy's benches (model, twotone, eight_codes, trim_mc) pick with the variant's guard
     edits = VARIANTS[name] + [wiring_edit(loads), ("venla/trim.py", r"^SLOPE_GUARD = .*$", f"SLOPE_GUARD = {guard!r}")]
-    folder = copy_with(edits + (XS_SERVO if next_bias else []))
+    folder = copy_with(edits + (xs_servo(target) if next_bias else []))
     lines = [f"{name}: {VARIANTS[name] or 'the netlists as built'}", wiring_line(loads),
              f"the trim holds predicted slopes to {trim.window(guard)[0]:.3f} to {trim.window(guard)[1]:.3f}, "
              f"the guard of {source}"]
     if next_bias:
-        lines.append(f"x - s held at {XS_TARGET_V} V + {XS_SLOPE_V_PER_K * 1e3:.2f} mV/K (T - 27 C) by a DC servo on vcas, "
+        lines.append(f"x - s held at {target} V + {XS_SLOPE_V_PER_K * 1e3:.2f} mV/K (T - 27 C) by a DC servo on vcas, "
                      "a stand-in for the next bias")
     else:
         lines.append("today's bias")
