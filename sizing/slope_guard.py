@@ -6,7 +6,10 @@
 For every code of every record it takes the three slopes (fit, lower and
 upper segment) of the IM3 product that the two-tone run finds worse, and the
 model's slopes of that same product, and prints the signed errors, two-tone
-minus model. The smallest and the largest of them are a circuit's guard: a
+minus model. A record is an eight-code sweep (the CSV of make eight-codes,
+or the table that benches/eight_codes.py prints) or the model beside one
+(python3 sizing/model_record.py); only records whose model columns come from
+venla/model.py as it stands are listed, since the error is the model's. The smallest and the largest of them are a circuit's guard: a
 code qualifies when its predicted slopes lie in 2.7 - low to 3.3 - high.
 The model's error follows the circuit, so each circuit takes the guard of
 its own records: venla/trim.py holds in SLOPE_GUARD the guard of the circuit
@@ -21,10 +24,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RECORDS = {
-    # the circuit in ip/, extracted core, tt (make eight-codes)
-    "ip": ["doc/records/eight_codes_tt.csv"],
-    # candidates with a sink at x, schematic core
-    "sink": ["doc/records/attempt_xsink_06m_l018_st256_c2_18_eight_codes.txt"],
+    # the circuit in ip/, extracted core, tt: make eight-codes, the model beside it
+    "ip": ["doc/records/model_record_eight_codes_tt.txt"],
+    # candidates with a sink at x, schematic core, tt: the model beside the first one's sweep
+    "sink": ["doc/records/model_record_xsink_06m_l018_st256_c2_18.txt"],
 }
 
 # '#    4  upper*      +9.40 dBm   3.31  3.23  3.40          +8.29 dBm*  3.14  3.10  3.19'

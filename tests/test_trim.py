@@ -41,12 +41,12 @@ def test_rising_and_falling_codes(order):
 
 
 @pytest.mark.parametrize("slopes", [
-    (3.34, 3.0, 3.0),   # fit above the guarded window
-    (2.75, 3.0, 3.0),   # fit below it, inside 2.7 to 3.3
+    (3.28, 3.0, 3.0),   # fit above the guarded window, inside 2.7 to 3.3
+    (2.69, 3.0, 3.0),   # fit below it
     (3.0, 2.6, 3.0),    # lower segment below
     (3.0, 3.0, 3.45),   # upper segment above
-    (3.0, 3.336, 3.0),  # lower segment just above
-    (3.0, 3.0, 2.755),  # upper segment just below
+    (3.0, 3.276, 3.0),  # lower segment just above
+    (3.0, 3.0, 2.692),  # upper segment just below
 ])
 def test_a_slope_outside_the_window_is_never_picked(slopes):
     # code 2 has the best IIP3 but one slope outside the guarded window: code 3 wins
@@ -58,11 +58,11 @@ def test_a_slope_outside_the_window_is_never_picked(slopes):
 
 
 def test_slopes_on_the_edges_qualify():
-    # 2.7 and 3.3 less the recorded errors -0.061 and -0.034
-    assert trim.SLOPE_GUARD == (-0.061, -0.034)
-    assert trim.window() == (2.761, 3.334)
-    codes = [prediction(0, 1.0, 2.761, 2.761, 2.761), prediction(1, 2.0, 3.334, 3.334, 3.334),
-             prediction(2, 3.0, 3.0, 2.761, 3.334)]
+    # 2.7 and 3.3 less the recorded errors +0.006 and +0.026
+    assert trim.SLOPE_GUARD == (0.006, 0.026)
+    assert trim.window() == (2.694, 3.274)
+    codes = [prediction(0, 1.0, 2.694, 2.694, 2.694), prediction(1, 2.0, 3.274, 3.274, 3.274),
+             prediction(2, 3.0, 3.0, 2.694, 3.274)]
     assert trim.pick(codes)[0] == 2
     assert trim.pick(codes[:2])[0] == 1
 
