@@ -95,7 +95,7 @@ Model and trim
 
 The Volterra model (venla/model.py) reads one characterisation of the whole LNA at the corner (venla/characterise.py). In one ngspice session it takes the operating point at every code, AC runs from the 50 ohm source and from a test current into each node where a transistor acts, and DC sweeps of the LNA's own MT, ST and Mcas with their nodes held by sources that ``alter`` switches in. Each device is a polynomial in vgs, vds and vbs with its terminal charges, and the model sums the nonlinear currents order by order to the fifth, which is the reference's epsilon = g3 - g_OB (equations 2 to 5) generalised to three devices and their drain voltages. It prints every term, and the bench ``model`` runs it at every corner.
 
-The trim procedure (venla/trim.py) reads va at every code, predicts each code, and picks the best IIP3 among codes whose fit and both IM3 segment slopes lie in 2.7 to 3.3 once 0.11 is taken off each. Both IM3 products, the lower at 2 f1 - f2 and the upper at 2 f2 - f1, are predicted and measured at every level: IIP3 and the slope rule are the worse product's, the one with the lower IIP3 at -35 dBm, and the other product's IIP3, slopes and IM3 at each level are printed beside it (venla/iip3.py, the twotone, eight_codes and model benches). The bias of 0.11 was set when the model's slopes read high against the two-tone bench, by up to 0.11 on the extracted core at tt. On the last eight-code sweep there they read 0.04 to 0.06 high, because of the fit of Mcas (doc/failures.rst, "Mcas fit"). With the fit mended, they lie within 0.026 of the two-tone at every code there, and within 0.025 on the sink candidate, so the bias now takes the slopes too far down (doc/records/model_null_try_2.txt).
+The trim procedure (venla/trim.py) reads va at every code, predicts each code, and picks the best IIP3 among codes whose fit and both IM3 segment slopes lie in a window guarded by the model's own slope error. Both IM3 products, the lower at 2 f1 - f2 and the upper at 2 f2 - f1, are predicted and measured at every level: IIP3 and the slope rule are the worse product's, the one with the lower IIP3 at -35 dBm, and the other product's IIP3, slopes and IM3 at each level are printed beside it (venla/iip3.py, the twotone, eight_codes and model benches). The guard is the smallest and the largest signed slope error, two-tone minus model, over every code of this circuit's recorded eight-code sweeps, taken off 2.7 and 3.3 (``python3 sizing/slope_guard.py``). Near a deep null the best predicted IIP3 and the steepest slope rise together, so the pick sits at the window's edge and needs that guard even when the model is good. With Mcas fitted to degree 7 over +-40 mV of its vgs (doc/failures.rst, "Mcas fit") the model lies within 0.19 dB and 0.026 in slope of the extracted eight-code sweep at tt, reading the slopes low by 0.006 to 0.026 (doc/records/model_record_eight_codes_tt.txt, model beside the extracted two-tone), so the trim holds predicted slopes to 2.694 to 3.274. The fixed 0.11 that it took off before was set when the model read the slopes high, and would now take the slopes too far down.
 
 The model was checked against two-tone transients of the same configurations (``make model-cases``, schematic at tt, before the layout was in; IIP3 at -35 dBm):
 

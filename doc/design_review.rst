@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan, 19 to 23 from a review of the first circuit, and 24 to 27 and 31 from the review of the extracted circuit and the plan for the next transconductor. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "open" means the finding is unmet after three recorded attempts and stands on signoff/pending.
+The plan went through a design review that worked concrete cases through it, and was fixed before design work. Findings 16 to 18 come from a second reading of the plan, 19 to 23 from a review of the first circuit, 24 to 27 and 31 from the review of the extracted circuit and the plan for the next transconductor, and 32 to 43 from the review of the sink candidate and the plan for the sink transconductor. This table keeps each finding, the fix now in the circuits, and what shows it. "Built" means the test or run exists and has been run; "open" means the finding is unmet after three recorded attempts and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,75 @@ The plan went through a design review that worked concrete cases through it, and
      - none
      - the review's own check; not rerun here
      - nothing to build
+   * - 32
+     - Choosing the cascode for the smallest cascode term loses the tt null: at tt the cascode's current term cancels the quadrature of the other terms, at ff_hot it has shrunk to a third, and a cascode with the smallest sum leaves the rest 18 degrees off ST's axis at every corner.
+     - high
+     - Candidates are chosen on the floor, the best IIP3 any ST g3 could reach against the whole rest, at tt, ss_cold, ss_hot and ff_hot; variants print the floor and the terms table (IIP3 alone, angle to ST's g3, parts along and across its axis) at the trim's pick and at the smallest third order.
+     - ``python3 sizing/variants.py NAME --corners tt,ss_cold,ss_hot,ff_hot,ff_cold --next-bias`` (doc/records/attempt_sink_*.txt)
+     - built; the chosen candidate's floors are +12.4, +16.6, +25.7 and +21.6 dBm (model)
+   * - 33
+     - Candidates were judged on a schematic tuned to 2.60 GHz; centring one at 2.44 GHz moved its null and its angle.
+     - high
+     - variants lump the extracted core's wiring (every net pair of 0.5 fF or more, read from signoff extract) onto the schematic core and retune Lg and Ld until the S11 dip and the S21 peak lie within 5 MHz of 2.44 GHz at tt, before anything is read.
+     - every variants record (its wiring and centring lines); the circuit as built on the same footing, attempt_as_built_centred.txt and attempt_as_built_centred_next_bias.txt
+     - built
+   * - 34
+     - The trim's slope window had no guard: the best predicted IIP3 and the steepest slope rise together toward the null, and the fixed 0.11 assumed the model reads high.
+     - high
+     - The trim holds predicted slopes to 2.7 - low to 3.3 - high, with low and high the smallest and largest signed slope error, two-tone minus model, over the circuit's recorded eight-code sweeps (sizing/slope_guard.py). The circuit as built takes (0.006, 0.026), the sink candidates their own.
+     - tests/test_trim.py (a null the model reads 0.2 low excluded, on either side and in both orders of the codes; a lower edge raised where the model reads high; SLOPE_GUARD equal to what the records give); tests/test_slope_guard.py
+     - built
+   * - 35
+     - The headroom targets contradicted the example bias: x - s must rise about +0.56 mV/K, which an I R drop of an iref copy does not give.
+     - high
+     - x - s budgeted at 0.42 V with +0.56 mV/K, from a ratio of matched resistors times a voltage with that slope. Candidates take x - s where that bias will set it, through a DC stand-in on vcas (variants --next-bias); the bias itself comes with the drawn sink transconductor.
+     - variants records (x - s printed at every code and corner); make headroom and make crossings on the drawn circuit
+     - partly built: the stand-in only; the bias is not built yet (signoff/pending, bias_xs)
+   * - 36
+     - A PTAT DAC unit can't follow the null, whose ST current rises three times or more between the corners.
+     - medium
+     - The model's null current is printed at every corner, and the DAC's law is set from it.
+     - variants records (the null's ST current); the DAC stand-ins of the chosen candidate (attempt_sink_15m_l018_d140_st320_c2_16_daclaw*.txt)
+     - partly built: on the chosen candidate the nulls need 36 to 50 uA of ST at the slow corners and tt and 127 uA at ff_hot; no DAC law tried puts the trim's pick in codes 2 to 5 at all four corners (signoff/pending, dac_law)
+   * - 37
+     - At the null the fifth order sets IM3 at -32 dBm, and the model read the null's third order 1.5 dB too large and its slopes 0.1 to 0.26 low.
+     - high
+     - Mcas's fit within +-40 mV of its vgs at degree 7, so its sixth and seventh orders no longer fold into g4 and g5; the trim's guard.
+     - doc/records/model_null_try_1.txt and model_null_try_2.txt; model_record_*.txt (within 0.16 dB and 0.025 of the first sink candidate's sweep, 0.19 dB and 0.026 of the circuit as built's); tests/test_model.py cascode-fit cases
+     - built
+   * - 38
+     - sizing/gmid.py swept at ngspice's default tolerances, where g5 changes sign at random.
+     - medium
+     - The sizing sweeps run at reltol 1e-7, vntol 1e-10 and abstol 1e-14 (1e-16 does not converge at milliamperes), and stop on a failed stepping.
+     - ``make sizing``; sizing/kit.py
+     - built
+   * - 39
+     - The last acceptance took a new transconductor only if trim_range was met, which the circuit as built misses too.
+     - medium
+     - A candidate is taken when it beats the circuit as built on every binding row at every corner and on the figure of merit; trim_range stays a target.
+     - the acceptance of the sink candidates (doc/failures.rst, "The sink transconductor on the model")
+     - applied
+   * - 40
+     - The resized bias costs 1.75 mA and still spreads x - s by 17.8 mV, because the edge generator multiplies thresholds.
+     - medium
+     - References from iref through long-channel mirrors and a generator with a threshold gain near 1, everything beyond the signal devices at most 0.4 mA.
+     - power row; trim_mc x - s and DAC unit on the drawn circuit
+     - open: comes with the bias of finding 35 (signoff/pending, bias_xs)
+   * - 41
+     - A candidate with a new device could not be rerun by its record's command: the layout script stopped on the two-terminal sink.
+     - low
+     - layout/venla_core.py reads an rppd sink from x to vss and draws it as the kit's rppd beside Mcas, with its current-density asserts; trunks as tall as their current.
+     - tests/test_layout.py; ``signoff run signoff/venla_core.toml`` on a copy with the sink (DRC 0, LVS match); variants --bench on the chosen candidate
+     - built
+   * - 42
+     - With the sink in place a plain tap of the source coil helps when hot, the reverse of finding 25.
+     - high
+     - The plain tap (ST's source on a tap of Ls, two aiding windings) joins the sink's candidates, its ratio chosen on the floor at four corners.
+     - records attempt_sink_*_tap03, _tap05 and _tap07
+     - built; the tap pushes the slow corners' nulls to code 0 or under and lowers their floors, so the chosen candidate has none (doc/failures.rst, "The sink transconductor on the model")
+   * - 43
+     - Mcas's length sets which corner the rest lines up at, tt and ff_hot moving opposite ways, so one knob can't line up both ends.
+     - high
+     - Candidates vary two or three knobs together: the sink's current, Mcas's length and current density, ST's width, C2 and the tap.
+     - variants records at five corners
+     - built: a 1.5 mA sink with a 0.18 um Mcas at 140 um/mA and ST at 320 um lines up all four corners on the model

@@ -101,7 +101,7 @@ With the extracted core in place of the schematic and its estimated wire loads, 
 Trim picked a code whose slope failed
 -------------------------------------
 
-On the extracted core the trim picked code 3, predicted at a fit of 2.790 with segments 2.842 and 2.739, and the twotone bench measured 2.726, 2.801 and 2.651, so iip3_slope failed (``signoff sim signoff/venla.toml twotone --corner tt``). The model's slopes read high, never low, by up to 0.18 on the schematic and 0.04 to 0.11 here (the eight-code sweep at tt, ``make eight-codes``). The trim procedure now takes 0.11 off each predicted slope before it holds them to 2.7 to 3.3. The DAC step went from two units to one, so the codes put ST at 10 to 80 uA, where the slopes lie higher, and its base from five units to one.
+On the extracted core the trim picked code 3, predicted at a fit of 2.790 with segments 2.842 and 2.739, and the twotone bench measured 2.726, 2.801 and 2.651, so iip3_slope failed (``signoff sim signoff/venla.toml twotone --corner tt``). The model's slopes read high, never low, by up to 0.18 on the schematic and 0.04 to 0.11 here (the eight-code sweep at tt, ``make eight-codes``). The trim procedure now takes 0.11 off each predicted slope before it holds them to 2.7 to 3.3. The DAC step went from two units to one, so the codes put ST at 10 to 80 uA, where the slopes lie higher, and its base from five units to one. The fixed 0.11 later proved to be the cascode fit's error, not the model's at large: once Mcas's fit was mended ("Mcas fit") the model read the slopes 0.006 to 0.026 low on this circuit, and 0.017 high to 0.025 low on the first sink candidate, so the trim now takes its window's edges from the recorded sweeps' own errors (venla/trim.py, SLOPE_GUARD, from ``python3 sizing/slope_guard.py``).
 
 Bench iref mirror
 -----------------

@@ -74,7 +74,10 @@ The sign-off tool `signoff` (installed here with the kit under PDK_ROOT and ngsp
 | `signoff sim signoff/venla.toml flow` | the register through the kit's OpenROAD flow (about a minute); needs FLOW_HOME |
 | `make doc/venla_codes.png` | the plot of IIP3 against code from the records that `make eight-codes` writes |
 | `make model-cases` | the model against two-tone transients of the same configurations (about 25 minutes the first time) |
-| `python3 sizing/variants.py NAME [CORNER]` | a transconductor variant through the model, sparam, noise and power benches (tt by default); its records are in doc/records |
+| `python3 sizing/variants.py NAME --corners tt,ss_cold,ss_hot,ff_hot,ff_cold [--next-bias]` | a transconductor variant through the model, sparam, noise and power benches at each corner side by side, on the schematic core with the extracted core's wiring lumped on it and match and tank centred at 2.44 GHz; `--next-bias` holds x - s where the next bias will set it; its records are in doc/records |
+| `python3 sizing/variants.py NAME CORNER --bench BENCH [--next-bias]` | one more bench (twotone, eight_codes, trim_mc) on a variant, prepared the same way |
+| `python3 sizing/slope_guard.py` | the trim's slope guard from the recorded eight-code sweeps, for the circuit in ip/ and for the sink candidates |
+| `python3 sizing/model_record.py RECORD --variant NAME` | the model at every code beside a recorded eight-code two-tone sweep |
 | `python3 doc/plots.py` | regenerates doc/venla_tt.png |
 | `make doc/venla_core_layout.png` | regenerates the layout plot |
 
