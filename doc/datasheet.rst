@@ -97,40 +97,40 @@ The Volterra model (venla/model.py) reads one characterisation of the whole LNA 
 
 The trim procedure (venla/trim.py) reads va at every code, predicts each code, and picks the best IIP3 among codes whose fit and both IM3 segment slopes lie in a window guarded by the model's own slope error. Both IM3 products, the lower at 2 f1 - f2 and the upper at 2 f2 - f1, are predicted and measured at every level: IIP3 and the slope rule are the worse product's, the one with the lower IIP3 at -35 dBm, and the other product's IIP3, slopes and IM3 at each level are printed beside it (venla/iip3.py, the twotone, eight_codes and model benches). The guard is the smallest and the largest signed slope error, two-tone minus model, over every code of this circuit's recorded eight-code sweeps, taken off 2.7 and 3.3 (``python3 sizing/slope_guard.py``). Near a deep null the best predicted IIP3 and the steepest slope rise together, so the pick sits at the window's edge and needs that guard even when the model is good. With Mcas fitted to degree 7 over +-40 mV of its vgs (doc/failures.rst, "Mcas fit") the model lies within 0.19 dB and 0.026 in slope of the extracted eight-code sweep at tt, reading the slopes low by 0.006 to 0.026 (doc/records/model_record_eight_codes_tt.txt, model beside the extracted two-tone), so the trim holds predicted slopes to 2.694 to 3.274. The fixed 0.11 that it took off before was set when the model read the slopes high, and would now take the slopes too far down.
 
-The model was checked against two-tone transients of the same configurations (``make model-cases``, schematic at tt, before the layout was in; IIP3 at -35 dBm):
+The model was checked against two-tone transients of the same configurations (``make model-cases``, extracted core at tt, with Mcas's fit as it stands; doc/records/model_null_try_2.txt; IIP3 at -35 dBm, model against transient):
 
-===================================  ===================  ===================
-case                                 model                transient
-===================================  ===================  ===================
-LNA, codes 0, 4 and 7                +2.79, +2.92, +2.55  +2.83, +2.93, +2.60
-LNA, auxen low                       +0.90                +0.78
-x held by a source, codes 0, 4, 7    +1.89, +1.01, +1.51  +1.87, +0.94, +1.39
-x held, auxen low                    +3.28                +3.29
-va forced 0.28 to 0.50 V (8 points)  +0.74 to +2.88       +0.52 to +3.01
-vcas +0.1 and +0.2 V, auxen low      -1.64, -3.45         -1.78, -3.50
-===================================  ===================  ===================
+===================================  ========================  ========================
+case                                 model                     transient
+===================================  ========================  ========================
+LNA, codes 0, 4 and 7                +1.14, +1.63, +1.69       +1.30, +1.81, +1.87
+LNA, auxen low                       +0.75                     +0.89
+x held by a source, codes 0, 4, 7    +4.63, +3.48, +2.73       +4.62, +3.43, +2.69
+x held, auxen low                    +3.37                     +3.39
+va forced 0.28 to 0.50 V (8 points)  +0.96 to +1.69            +1.13 to +1.87
+vcas +0.1 and +0.2 V, auxen low      -0.76, -2.66              -0.79, -2.71
+===================================  ========================  ========================
 
-Every case lies within 0.22 dB. The model's terms at tt, code 4 (schematic, before the bias replicas were resized), each as the IIP3 it would set alone and its phase against MT's g3: MT's g3 +9.5 dBm, MT's vgs-vds cross terms +4.8 dBm at -12 degrees, MT's g_OB +4.2 dBm at -25 degrees, ST's g3 +2.4 dBm at -180 degrees, ST's charges +5.7 dBm at +57 degrees, the cascode node +0.2 dBm at -141 degrees. ST's g3 cancels MT's g3 and more, but the rest lies about 146 degrees from it, so no code reaches a null (doc/failures.rst, "A trim that does not move IIP3").
+Every case lies within 0.19 dB, and in the LNA's own configurations the slopes within 0.04. With vcas held 0.2 V high, where dr's swing compresses the upper segment to 1.6 to 1.8 dB/dB, the model reads that segment 0.17 to 0.28 high, because orders above the fifth matter there. On the circuit as built ST's g3 cancels MT's g3 and more, but the rest of the third order lies about 130 degrees from it, so no code reaches a null (doc/failures.rst, "A trim that does not move IIP3"; doc/records/attempt_as_built_centred.txt, model).
 
 Trim codes at tt
 ----------------
 
-``make eight-codes`` (extracted core, tt, two-tone at 1 ps): every code's IIP3 at -35 dBm, for each IM3 product with its slopes (fit, -38 to -35 dBm, -35 to -32 dBm), beside the model's figure for the worse product. The upper product is the worse one at every code, so it gives IIP3 and the slope rule. The trim picked code 7, the best code.
+``make eight-codes`` (extracted core, tt, two-tone at 1 ps): every code's IIP3 at -35 dBm, for each IM3 product with its slopes (fit, -38 to -35 dBm, -35 to -32 dBm), beside the model's figure for the worse product (the model as it stands, rerun on that run's configuration: doc/records/model_record_eight_codes_tt.txt). The upper product is the worse one at every code, so it gives IIP3 and the slope rule. The trim picked code 7, the best code.
 
 ====  =============================  =============================  =====================
 code  upper product, two-tone        lower product, two-tone        worse product, model
 ====  =============================  =============================  =====================
-0     +1.29 dBm, 2.94 2.94 2.95      +2.67 dBm, 2.65 2.77 2.53      +1.20 dBm, 2.98
-1     +1.51 dBm, 2.92 2.92 2.91      +3.11 dBm, 2.59 2.73 2.44      +1.44 dBm, 2.97
-2     +1.65 dBm, 2.90 2.90 2.89      +3.45 dBm, 2.53 2.70 2.36      +1.55 dBm, 2.93
-3     +1.75 dBm, 2.88 2.89 2.87      +3.69 dBm, 2.48 2.68 2.29      +1.65 dBm, 2.92
-4     +1.81 dBm, 2.87 2.88 2.85      +3.87 dBm, 2.44 2.66 2.23      +1.72 dBm, 2.91
-5     +1.85 dBm, 2.85 2.88 2.83      +3.99 dBm, 2.41 2.64 2.19      +1.77 dBm, 2.90
-6     +1.86 dBm, 2.85 2.87 2.82      +4.06 dBm, 2.39 2.63 2.15      +1.78 dBm, 2.90
-7     +1.87 dBm, 2.84 2.87 2.81      +4.09 dBm, 2.37 2.62 2.13      +1.79 dBm, 2.90
+0     +1.29 dBm, 2.94 2.94 2.95      +2.67 dBm, 2.65 2.77 2.53      +1.14 dBm, 2.92
+1     +1.51 dBm, 2.92 2.92 2.91      +3.11 dBm, 2.59 2.73 2.44      +1.35 dBm, 2.90
+2     +1.65 dBm, 2.90 2.90 2.89      +3.45 dBm, 2.53 2.70 2.36      +1.48 dBm, 2.88
+3     +1.75 dBm, 2.88 2.89 2.87      +3.69 dBm, 2.48 2.68 2.29      +1.57 dBm, 2.87
+4     +1.81 dBm, 2.87 2.88 2.85      +3.87 dBm, 2.44 2.66 2.23      +1.63 dBm, 2.85
+5     +1.85 dBm, 2.85 2.88 2.83      +3.99 dBm, 2.41 2.64 2.19      +1.67 dBm, 2.84
+6     +1.86 dBm, 2.85 2.87 2.82      +4.06 dBm, 2.39 2.63 2.15      +1.68 dBm, 2.83
+7     +1.87 dBm, 2.84 2.87 2.81      +4.09 dBm, 2.37 2.62 2.13      +1.69 dBm, 2.82
 ====  =============================  =============================  =====================
 
-The codes move IIP3 by 0.58 dB, so the trim is no lever, and the model lies within 0.10 dB of the two-tone figure at every code. The lower product stands 1.4 to 2.2 dB higher, and its segment from -35 to -32 dBm falls from 2.53 to 2.13 as ST's current grows, out of the window; the rule holds it on the upper product, whose segments stay in 2.81 to 2.95. The candidates for a transconductor whose codes do move IIP3, and why none is taken yet, are in doc/failures.rst ("The next transconductor on the model").
+The codes move IIP3 by 0.58 dB, so the trim is no lever, and the model lies within 0.19 dB of the two-tone figure at every code. The lower product stands 1.4 to 2.2 dB higher, and its segment from -35 to -32 dBm falls from 2.53 to 2.13 as ST's current grows, out of the window; the rule holds it on the upper product, whose segments stay in 2.81 to 2.95. The candidates for a transconductor whose codes do move IIP3, and why none is taken yet, are in doc/failures.rst ("The next transconductor on the model").
 
 .. image:: venla_codes.png
 
