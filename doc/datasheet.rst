@@ -134,7 +134,7 @@ The codes move IIP3 by 0.58 dB, so the trim is no lever, and the model lies with
 
 .. image:: venla_codes.png
 
-The plot comes from ``make doc/venla_codes.png`` (doc/plot_codes.py), which reads the table that ``make eight-codes`` writes to doc/records (doc/records/eight_codes_tt.csv, made by ``make eight-codes CORNER=tt`` in 36 minutes on 6 cores). The eight-code record of the circuit as built has been run at tt only.
+The plot comes from ``make doc/venla_codes.png`` (doc/plot_codes.py), which reads the table that ``make eight-codes`` writes to doc/records (doc/records/eight_codes_tt.csv, made by ``make eight-codes CORNER=tt`` in 36 minutes on 6 cores). The eight-code record of the circuit as built has been run at tt only. Its model columns, and so the plot's model curve, come from the model before Mcas's fit was mended, 0.06 to 0.11 dB above the column in the table.
 
 Half-step check
 ---------------
