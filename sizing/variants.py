@@ -897,9 +897,7 @@ def bench_record(name, corner, bench, next_bias):
           f"(schematic core with the extracted wiring, centred at 2.44 GHz)")
     folder, lines = prepared(name, next_bias)
     print("\n".join(lines))
-    done = subprocess.run(["make", "layout"], cwd=folder, capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"variants: make layout failed in {folder}:\n{(done.stdout + done.stderr)[-2000:]}")
+    # every run here is on the schematic core (sim passes --schematic), so no layout is drawn
     for line in sim(folder, bench, corner).splitlines():
         if line.startswith("row "):
             print(f"  {line}")
