@@ -163,6 +163,11 @@ Sink in the layout script
 
 The layout script read every x line of venla_core as a four-terminal MOS and stopped with IndexError on a sink candidate's ``xxsink x vss vss rppd`` (design review, finding 41), so ``make layout`` failed in the candidate's copy and ``sizing/variants.py NAME --bench BENCH`` stopped there. It now reads an rppd as its two ends and its substrate and draws it as the kit's rppd PCell draws one stripe, upright right of the ring beside the Mcas rows: its top head on the top Mcas row's x bus through Metal2, its bottom head on the ring by a Metal1 strap. Drawn for the candidate's Mcas (1232 um, 0.18 um, 308 fingers), the dr trunk then failed its assert, because its fixed 3 um of Metal3 carries 6 mA and Mcas carries MT's and ST's 5.94 mA plus the sink's 0.87 mA (x at 0.5 V over 230 ohm/sq, 4 x 10 um). Each trunk is now as tall as its net's current needs, 3 um at least. On a copy with the sink and that Mcas, ``signoff run signoff/venla_core.toml`` passes DRC and LVS, the sink extracted as ``rppd l=10u w=4u`` from x to vss. The circuit as built draws the same polygons as before (KLayout XOR of the two GDS, 19 layers, no difference).
 
+Sink link in the layout script
+------------------------------
+
+The chosen candidate's sink (1.5 mA at tt, 4 x 3.97 um of rppd) stopped ``make layout`` in its copy: the script sizes the sink for x at 0.5 V over the fast corner's 230 ohm/sq, 2.19 mA, and the Metal2 link from the sink's top head to the top Mcas row's x bus is as tall as that bus, 0.9 um, which carries 1.8 mA. The benches that ``sizing/variants.py NAME CORNER --bench BENCH`` runs are all on the schematic core, so that command no longer draws the layout. Drawing the chosen sink needs a link of its own, taller than the bus or doubled on Metal3, with the redrawn core.
+
 The sink transconductor on the model
 ------------------------------------
 
