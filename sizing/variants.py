@@ -629,9 +629,9 @@ def copy_with(edits, source: Path = ROOT) -> Path:
     return folder
 
 
-def sim(folder, bench, corner):
-    done = subprocess.run(["signoff", "sim", "signoff/venla.toml", bench, "--corner", corner, "--schematic"],
-                          cwd=folder, capture_output=True, text=True)
+def sim(folder, bench, corner, jobs=None):
+    command = ["signoff", "sim", "signoff/venla.toml", bench, "--corner", corner, "--schematic"]
+    done = subprocess.run(command + ([] if jobs is None else ["-j", str(jobs)]), cwd=folder, capture_output=True, text=True)
     return done.stdout + done.stderr
 
 
@@ -888,17 +888,26 @@ def trim_lines(predictions, guard):
     return lines
 
 
-def bench_record(name, corner, bench, next_bias):
+def bench_record(name, corner, bench, next_bias, step_ps=None, jobs=None):
     """One more bench of signoff/venla.toml (twotone, eight_codes, trim_mc, ...) on the
     variant, centred and wire-loaded as the model runs are: the rows it prints,
-    then its own log."""
-    flag = " --next-bias" if next_bias else ""
-    print(f"# made by: python3 sizing/variants.py {name} {corner} --bench {bench}{flag} "
+    then its own log. step_ps: the two-tone benches' time step, where a deep null
+    puts IM3 at -38 dBm too near the numerical floor at the bench's own step."""
+    flags = (" --next-bias" if next_bias else "") + (f" --step-ps {step_ps:g}" if step_ps else "") + (
+        f" -j {jobs}" if jobs else "")
+    print(f"# made by: python3 sizing/variants.py {name} {corner} --bench {bench}{flags} "
           f"(schematic core with the extracted wiring, centred at 2.44 GHz)")
     folder, lines = prepared(name, next_bias)
+    if step_ps:
+        path = folder / "venla/twotone.py"
+        text, count = re.subn(r"^STEP = .*$", f"STEP = {step_ps:g}e-12", path.read_text(), flags=re.M)
+        if count != 1:
+            raise SystemExit("variants: venla/twotone.py has no STEP line")
+        path.write_text(text)
+        lines.append(f"two-tone time step {step_ps:g} ps")
     print("\n".join(lines))
     # every run here is on the schematic core (sim passes --schematic), so no layout is drawn
-    for line in sim(folder, bench, corner).splitlines():
+    for line in sim(folder, bench, corner, jobs).splitlines():
         if line.startswith("row "):
             print(f"  {line}")
     runs = folder / f"build/signoff/venla.sim.{bench}/spec/{bench}"
@@ -914,6 +923,8 @@ def main(argv):
     ap.add_argument("corner", nargs="?", default="tt")
     ap.add_argument("--corners", help="comma-separated corners, run side by side")
     ap.add_argument("--bench", help="one more bench of the LNA on the variant, at CORNER")
+    ap.add_argument("--step-ps", type=float, help="with --bench: the two-tone benches' time step, ps")
+    ap.add_argument("-j", type=int, dest="jobs", help="with --bench: signoff's parallel runs")
     ap.add_argument("--next-bias", action="store_true",
                     help="x - s held as the next bias will set it (a DC servo on vcas) in place of today's bias")
     args = ap.parse_args(argv)
@@ -921,7 +932,7 @@ def main(argv):
         print("variants: " + " ".join(VARIANTS))
         return 0
     if args.bench:
-        bench_record(args.name, args.corner, args.bench, args.next_bias)
+        bench_record(args.name, args.corner, args.bench, args.next_bias, args.step_ps, args.jobs)
     else:
         run(args.name, args.corners.split(",") if args.corners else [args.corner], args.next_bias)
     return 0
