@@ -336,7 +336,10 @@ VARIANTS = {
     "sink_15m_l018_d140_st336_c2_16": sink_candidate(1.5, 0.18, st=336, c2=16, mcas_density=140),
     # a quarter-unit base: nulls at codes 2 to 3 (tt, ss_cold), 1 to 2 (ss_hot), 5 to 6 (ff_hot),
     # every line but the figure of merit, 11.65 dB: tt's code 2 misses the slope window, so the
-    # trim picks code 1 (+6.85 dBm)
+    # trim picks code 1 (+6.85 dBm). Rerun with Mcas's fit mended and the sink candidates' slope
+    # guard (attempt_..._base025_mended_fit.txt): picks 2, 2, 4 and 3 at tt, ss_cold, ss_hot and
+    # ff_hot, the third order smallest at 3, 2, 2 and 5, floors +12.2, +14.3, +21.1 and +20.9,
+    # figure of merit 14.0 dB on the model: every line met. The chosen candidate
     "sink_15m_l018_d140_st320_c2_16_base025": sink_candidate(1.5, 0.18, st=320, c2=16, mcas_density=140)
         + [edit(DAC_BASE, l=4)],
     # no base: the model bench's operating point failed at ss_cold (the record ends there). Failed
@@ -907,14 +910,19 @@ def bench_record(name, corner, bench, next_bias, step_ps=None, jobs=None):
         lines.append(f"two-tone time step {step_ps:g} ps")
     print("\n".join(lines))
     # every run here is on the schematic core (sim passes --schematic), so no layout is drawn
-    for line in sim(folder, bench, corner, jobs).splitlines():
+    log = sim(folder, bench, corner, jobs)
+    for line in log.splitlines():
         if line.startswith("row "):
             print(f"  {line}")
     runs = folder / f"build/signoff/venla.sim.{bench}/spec/{bench}"
     for path in sorted(runs.glob(f"{corner}*/command.log")):
         print(f"== {path.parent.name}: {path.name}")
         print(path.read_text().rstrip())
-    shutil.rmtree(folder)
+    if re.search(r"failed|error", log, re.I):
+        # kept for its logs
+        print(f"variants: the bench did not finish cleanly; its runs are kept in {runs}")
+    else:
+        shutil.rmtree(folder)
 
 
 def main(argv):
