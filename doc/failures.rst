@@ -168,6 +168,11 @@ Sink link in the layout script
 
 The chosen candidate's sink (1.5 mA at tt, 4 x 3.97 um of rppd) stopped ``make layout`` in its copy: the script sizes the sink for x at 0.5 V over the fast corner's 230 ohm/sq, 2.19 mA, and the Metal2 link from the sink's top head to the top Mcas row's x bus is as tall as that bus, 0.9 um, which carries 1.8 mA. The benches that ``sizing/variants.py NAME CORNER --bench BENCH`` runs are all on the schematic core, so that command no longer draws the layout. Drawing the chosen sink needs a link of its own, taller than the bus or doubled on Metal3, with the redrawn core.
 
+Eight-code sweep at the hot corner's null
+-----------------------------------------
+
+The first eight-code sweep of the chosen candidate at ff_hot (``python3 sizing/variants.py sink_15m_l018_d140_st320_c2_16 ff_hot --bench eight_codes --next-bias``, schematic) stopped at the bench's floor check: at -38 dBm the deepest code's upper IM3 stood 20.9 dB over the numerical floor of -156 dBm a bin, under the 25 dB the extraction asks, because the model put that code's IIP3 near +15.7 dBm (doc/records/attempt_sink_15m_l018_d140_st320_c2_16_eight_codes_ff_hot_1ps.txt). This is the limit that design review finding 28 foresaw for trimmed figures above about +7 dBm at a floor 115 dB under the tones. The same sweep at half the step stopped in ngspice at code 2, -38 dBm, and the run folder was removed before its log was read (..._eight_codes_ff_hot_half_step.txt); sizing/variants.py now keeps a failed run's folder.
+
 The sink transconductor on the model
 ------------------------------------
 

@@ -26,8 +26,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORDS = {
     # the circuit in ip/, extracted core, tt: make eight-codes, the model beside it
     "ip": ["doc/records/model_record_eight_codes_tt.txt"],
-    # candidates with a sink at x, schematic core, tt: the model beside the first one's sweep
-    "sink": ["doc/records/model_record_xsink_06m_l018_st256_c2_18.txt"],
+    # candidates with a sink at x, schematic core, tt: the model beside the first one's
+    # sweep, and the chosen candidate's sweeps with both DAC bases
+    "sink": ["doc/records/model_record_xsink_06m_l018_st256_c2_18.txt",
+             "doc/records/attempt_sink_15m_l018_d140_st320_c2_16_eight_codes_tt.txt",
+             "doc/records/attempt_sink_15m_l018_d140_st320_c2_16_base025_eight_codes_tt.txt"],
 }
 
 # '#    4  upper*      +9.40 dBm   3.31  3.23  3.40          +8.29 dBm*  3.14  3.10  3.19'
