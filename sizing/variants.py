@@ -918,7 +918,7 @@ def bench_record(name, corner, bench, next_bias, step_ps=None, jobs=None):
     for path in sorted(runs.glob(f"{corner}*/command.log")):
         print(f"== {path.parent.name}: {path.name}")
         print(path.read_text().rstrip())
-    if re.search(r"failed|error", log, re.I):
+    if re.search(r"failed in |gave no value|had not finished|Traceback|^ERROR", log, re.M):
         # kept for its logs
         print(f"variants: the bench did not finish cleanly; its runs are kept in {runs}")
     else:

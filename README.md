@@ -35,10 +35,10 @@ Figures tagged extracted come from `signoff run signoff/venla.toml`, run by `.ci
 | NF at tt (stretch) | at most 3.0 dB | 1.93 dB | tt | extracted |
 | IIP3 after trim, two tones (worse IM3 product, the upper; the lower gives +4.09 dBm) | at least -3 dBm | +1.87 dBm | tt | extracted |
 | IM3 slope, fit and both segments, worse product | 2.7 to 3.3 | 2.82 to 2.87 | tt | extracted |
-| IIP3 after trim | at least -5 dBm | -2.33 to +4.72 dBm | ff_hot lowest | model |
-| model against two-tone | at most 2 dB | 0.08 dB | tt | both |
+| IIP3 after trim | at least -5 dBm | -2.26 to +4.64 dBm | ff_hot lowest | model |
+| model against two-tone | at most 2 dB | 0.18 dB | tt | both |
 | IIP3 over the auxiliary transistor off (stretch) | at least 8 dB | 0.98 dB, unmet | tt | extracted |
-| trim code in 30 mismatch samples | 1 to 6 | unmet: 7 of 30 in range, code 7 in 20 | tt | model |
+| trim code in 30 mismatch samples | 1 to 6 | unmet: 10 of 30 in range, code 7 in 17 | tt | model |
 | power, iref included | at most 10 mW | 7.85 to 7.92 mW | tt | extracted |
 | Rollett K, 0.1 to 10 GHz | above 1 | 3.24 | ff_hot | extracted |
 | \|Δ\|, 0.1 to 10 GHz | below 1 | 0.993 | ss_cold | extracted |
@@ -50,7 +50,7 @@ Figures tagged extracted come from `signoff run signoff/venla.toml`, run by `.ci
 | register's routing and DRC violations | 0 | 0 | | flow |
 | register's worst setup and hold slack, 5 % derate | at least 0 ns | +3.30 ns setup, +0.08 ns hold | slow, fast | flow |
 
-venla_core passes DRC and LVS (`signoff run signoff/venla_core.toml`), and all four planted faults (two in circuits, one in the layout, one in the register) are caught. The trim does not move IIP3 (0.58 dB over the eight codes at tt, `make eight-codes`), and why, with the candidates tried for a transconductor that would make it a lever, is in doc/failures.rst; each candidate's record is in doc/records. signoff/pending lists what stays unmet after three recorded attempts: the trim code's range over mismatch, the IIP3 gain of the MGTR pair (a stretch row), the trim as a lever, and MT's headroom at 1.08 V.
+venla_core passes DRC and LVS (`signoff run signoff/venla_core.toml`), and all four planted faults (two in circuits, one in the layout, one in the register) are caught. The trim does not move IIP3 on the circuit as built (0.58 dB over the eight codes at tt, `make eight-codes`). The next transconductor was chosen on the model and the schematic from 43 sink candidates, each judged at five corners with the extracted core's wiring lumped on the schematic and match and tank centred at 2.44 GHz (doc/failures.rst, "The sink transconductor on the model"; one record each in doc/records). The chosen one, a 1.5 mA sink from the cascode node with a 0.18 um cascode, ST of 320 um and a quarter-unit DAC base, puts the model's smallest third order at codes 3, 2, 2 and 5 at tt, ss_cold, ss_hot and ff_hot, and on the schematic at tt its two-tone IIP3 runs from +4.6 dBm at code 0 to +10.5 dBm at code 3, with the trim picking the best qualifying code (+9.4 dBm); it is carried into ip/ and drawn next. signoff/pending lists what stays unmet after three recorded attempts or is not built yet: the trim code's range over mismatch, the IIP3 gain of the MGTR pair (a stretch row), the trim as a lever, MT's headroom at 1.08 V, the sink transconductor and its bias in ip/, and the chosen candidate's eight-code sweep at ff_hot.
 
 ![S-parameters and noise figure at tt](doc/venla_tt.png)
 
