@@ -186,7 +186,7 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Candidates are chosen on the floor, the best IIP3 any ST g3 could reach against the whole rest, at tt, ss_cold, ss_hot and ff_hot; variants print the floor and the terms table (IIP3 alone, angle to ST's g3, parts along and across its axis) at the trim's pick and at the smallest third order.
      - ``python3 sizing/variants.py NAME --corners tt,ss_cold,ss_hot,ff_hot,ff_cold --next-bias`` (doc/records/attempt_sink_*.txt)
-     - built; the chosen candidate's floors are +12.4, +16.6, +25.7 and +21.6 dBm (model)
+     - built; the chosen candidate's floors are +12.2, +14.3, +21.1 and +20.9 dBm (model, attempt_sink_15m_l018_d140_st320_c2_16_base025_mended_fit.txt)
    * - 33
      - Candidates were judged on a schematic tuned to 2.60 GHz; centring one at 2.44 GHz moved its null and its angle.
      - high
@@ -210,7 +210,7 @@ The plan went through a design review that worked concrete cases through it, and
      - medium
      - The model's null current is printed at every corner, and the DAC's law is set from it.
      - variants records (the null's ST current); the DAC stand-ins of the chosen candidate (attempt_sink_15m_l018_d140_st320_c2_16_daclaw*.txt)
-     - partly built: on the chosen candidate the nulls need 36 to 50 uA of ST at the slow corners and tt and 127 uA at ff_hot; no DAC law tried puts the trim's pick in codes 2 to 5 at all four corners (signoff/pending, dac_law)
+     - built on the model: with the DAC's base cut to a quarter unit the chosen candidate's trim picks codes 2, 2, 4 and 3 at tt, ss_cold, ss_hot and ff_hot; the unit's law in the drawn bias is not built yet (signoff/pending, bias_xs)
    * - 37
      - At the null the fifth order sets IM3 at -32 dBm, and the model read the null's third order 1.5 dB too large and its slopes 0.1 to 0.26 low.
      - high
@@ -252,4 +252,4 @@ The plan went through a design review that worked concrete cases through it, and
      - high
      - Candidates vary two or three knobs together: the sink's current, Mcas's length and current density, ST's width, C2 and the tap.
      - variants records at five corners
-     - built: a 1.5 mA sink with a 0.18 um Mcas at 140 um/mA and ST at 320 um lines up all four corners on the model
+     - built: a 1.5 mA sink with a 0.18 um Mcas at 140 um/mA, ST at 320 um and a quarter-unit DAC base lines up all four corners on the model
