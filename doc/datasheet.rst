@@ -201,8 +201,8 @@ NF, 2.40 to 2.48 GHz                     4.0 dB          2.37 dB worst (ss_hot) 
 NF at tt                                 3.0 dB          1.93 dB                      extracted
 IIP3 at tt after trim                    -3 dBm          +1.87 dBm (code 7)           extracted
 IM3 slope at tt                          2.7 to 3.3      2.82 to 2.87                 extracted
-IIP3 after trim, every corner            -5 dBm          -2.33 (ff_hot) to +4.72 dBm  model
-model against two-tone at tt             2 dB            0.08 dB                      both
+IIP3 after trim, every corner            -5 dBm          -2.26 (ff_hot) to +4.64 dBm  model
+model against two-tone at tt             2 dB            0.18 dB                      both
 IIP3 gain of the MGTR pair at tt         8 dB            0.98 dB, unmet               extracted
 power at tt                              10 mW           7.85 to 7.92 mW              extracted
 Rollett K, 0.1 to 10 GHz                 1               3.24 least (ff_hot)          extracted
@@ -218,9 +218,9 @@ register's setup slack, slow and fast    0 ns            +3.30 and +4.19 ns     
 register's hold slack, slow and fast     0 ns            +0.25 and +0.08 ns           flow
 =======================================  ==============  ===========================  ==========
 
-The least K lies at 2.51 GHz and the largest abs(Delta) at 0.1 GHz, the lowest frequency of the sweep, where both ports reflect. The model bench picks code 7 at tt, 5 at ss_cold, 6 at ss_hot, 7 at ff_cold and 7 at ff_hot, and one characterisation took 62 to 147 s inside the CI run. That whole run (``.ci/run`` on a fresh clone, 8 cores, empty HOME) took 23.5 minutes: 19 in the rows of signoff/venla.toml, 3.5 in its three planted faults (the layout fault runs in signoff/venla_core.toml), and 1 in the other two configurations.
+The least K lies at 2.51 GHz and the largest abs(Delta) at 0.1 GHz, the lowest frequency of the sweep, where both ports reflect. The model bench picks code 7 at tt, 0 at ss_cold, 6 at ss_hot, 7 at ff_cold and 7 at ff_hot, and one characterisation took 59 to 104 s inside the CI run. That whole run (``.ci/run`` on a fresh clone, 8 cores, empty HOME) took 16.8 minutes: 12.9 in the rows of signoff/venla.toml, 3.1 in its three planted faults (the layout fault runs in signoff/venla_core.toml), and under 1 in the other two configurations.
 
-Over the 30 mismatch samples at tt (trim_mc), the trim picked code 7 in 20 samples, 0 in 3, 1 in 3, 4 in 2 and 5 in 2, so 7 of 30 lie in codes 1 to 6, and every sample had a qualifying code. MT's x - s at code 4 spread from 369.5 to 437.1 mV (mean 410.8 mV, sigma 17.8 mV) and the DAC unit from 0.80 to 1.01 uA (mean 0.92 uA, sigma 6.6 %). ST's Vgs at code 4 averaged 358.5 mV with a sigma of 3.4 mV, and ST's current from the model's sweep matched the LNA's own within 0.017 % in every sample. The pick follows x - s: every sample under about 417 mV picks code 7. x - s spreads that far although every replica in its path has a sigma Vth of 3 mV or less, because the edge generator amplifies their thresholds (doc/failures.rst, "Bias replicas sized for mismatch"). The row trim_range stays on signoff/pending.
+Over the 30 mismatch samples at tt (trim_mc), the trim picked code 7 in 17 samples, 5 in 5, 0 in 3 and 1, 2, 3, 4 and 6 once each, so 10 of 30 lie in codes 1 to 6, and every sample had a qualifying code. MT's x - s at code 4 spread from 369.5 to 437.1 mV (mean 410.8 mV, sigma 17.5 mV) and the DAC unit from 0.80 to 1.01 uA (mean 0.92 uA, sigma 6.5 %). ST's Vgs at code 4 averaged 358.5 mV with a sigma of 3.3 mV, and ST's current from the model's sweep, which reads ST's own drain current, matched the LNA's own within 0.019 % in every sample. The pick follows x - s: every sample under about 410 mV picks code 7. x - s spreads that far although every replica in its path has a sigma Vth of 3 mV or less, because the edge generator amplifies their thresholds (doc/failures.rst, "Bias replicas sized for mismatch"). The row trim_range stays on signoff/pending.
 
 The crossings (``signoff run signoff/venla_crossings.toml``, extracted core) keep S21 at 12.7 dB with slow transistors at 85 C and best-case passives, and 14.3 dB with fast transistors at -20 C and typical passives (``signoff sim signoff/venla_crossings.toml sparam``).
 
