@@ -205,6 +205,10 @@ def main_transistor_replicas(finger):
     return main_transistor(finger, 0.13) + [edit(REF, w=round(10 * finger, 3)), edit(EDGE, w=round(9 * finger, 3))]
 
 
+# The candidates' edits below match the netlists before the chosen candidate,
+# sink_15m_l018_d140_st320_c2_16_base025, was carried into ip/ (commit 5feb0ca):
+# each record under doc/records reruns there. On today's netlists only as_built
+# applies, and it is that candidate with its own bias.
 VARIANTS = {
     "as_built": [],
     # the sink transconductor, judged centred and wire-loaded with --next-bias, five corners
@@ -577,7 +581,7 @@ def xs_servo(target):
         "bxsdrive xsdrive 0 v = 0.9 + 1000 * v(xsfiltered)",
         "rxsdrive xsdrive vcas 2k noisy=0",
         ".ends venla_core"])),
-        (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias")]
+        (TOP, r"^xbias iref vb vcas xr vbp vdd vss venla_bias$", "xbias iref vb vcas_bias xr vbp vdd vss venla_bias")]
 
 
 XS_SERVO = xs_servo(XS_TARGET_V)
