@@ -9,23 +9,25 @@ to top:
 
     s trunk (Metal3)
     ST row A   ST segments, CTs islands at a quarter and three quarters
-    MT row     two MT halves, CTm at the centre between the two halves of
-               the DAC reference
+    MT row     two MT halves, CTm at the centre between them
     ST row B   as row A
     Mcas rows  Mcas; CTr, CTm's cascode replica, at the centre of the first
     dr trunk (Metal3)
 
-so MT, ST, CTm, the DAC reference and CTs share one centroid.  A DC sink
-from x to vss, an rppd line in the netlist, stands upright outside the ring
-to the right of the Mcas rows: its top head joins the top Mcas row's x bus
-on Metal2, its bottom head the ring on Metal1.  Each island of fingers has a
-poly dummy on the field at either end, and a ptap strip under it; the
-strips and two side columns make the vss ring.  Sources and drains go up
-Metal1 strips to two Metal2 buses over each row, and Metal3 straps join
-the buses: s down to its trunk, dr up to its trunk, x between the
-transconductor rows and the Mcas rows only, 0.8 um clear of the others.
-Gates are strapped on Metal2 over each row (track G1), which jumps to
-track G2 over an island whose gate net is not the row's.
+so MT, ST, CTm and CTs share one centroid.  The ST rows are the widest and
+set the ring; the MT row, half as wide, leaves field at its ends.  The DC
+sink from x to vss, an rppd line in the netlist, stands upright outside the
+ring to the right of the first Mcas row: its bottom head joins that row's x
+bus on Metal2 and, over it, on Metal3 from the row's last x strap; its top
+head joins the ring on Metal1.  Each island of fingers has a poly dummy on
+the field at either end, and a ptap strip under it; the strips and two side
+columns make the vss ring.  Mcas's islands run source-drain-source, so each
+dr strip is shared by two fingers.  Sources and drains go up Metal1 strips
+to two Metal2 buses over each row, and Metal3 straps join the buses: s down
+to its trunk, dr up to its trunk, x between the transconductor rows and the
+Mcas rows only.  Gates are strapped on Metal2 over each row (track G1),
+which jumps to track G2 over an island whose gate net is not the row's.
+gm, vcas, vb and xr leave left, ga and va right.
 
 Device geometry follows the kit's nmos PCell (sg13g2_pycell_lib/ihp/
 nmos_code.py): 0.16 um contacts 0.07 um inside Activ and 0.11 um from
@@ -88,10 +90,10 @@ STRAP_GAP = 0.80      # x straps stand this far from the s and dr straps
 TRUNK_H = 3.0         # at least: a trunk carries its net's whole current at J_MX
 EDGE_W = 0.6
 
-# DC maxima for electromigration, mA: the architecture's budgets (MT 5 mA,
-# ST 0.4 mA at code 7, iref 0.1 mA, the DAC reference 1 mA) with 10% margin;
-# Mcas carries MT + ST, and a sink's current when there is one.
-CURRENT_MA = {"mt": 5.5, "st": 0.44, "mc": 5.94, "cm": 0.11, "cr": 0.11, "cs": 0.03, "ref": 1.1}
+# DC maxima for electromigration, mA: the budgets (MT 5 mA, ST 0.15 mA at
+# code 7, iref 0.1 mA into CTm and its cascode replica, CTs under 10 uA)
+# with 10% margin; Mcas carries MT + ST, and the sink's worst case on top.
+CURRENT_MA = {"mt": 5.5, "st": 0.165, "mc": 5.665, "cm": 0.11, "cr": 0.11, "cs": 0.03}
 J_M1, J_MX, J_VIA = 1.0, 2.0, 0.4   # mA/um, mA/um, mA a cut (kit tech LEF)
 
 # the sink's DC maximum: x at most 0.5 V (0.42 V at tt) over its body at
@@ -295,10 +297,10 @@ class Row:
         self.L = max(i.L for i in islands)
         self.gap = 2 * DUMMY_SP + self.L
         self.width = sum(i.width for i in islands) + self.gap * (len(islands) - 1)
+        self.extra = {}   # net -> mA that leaves the row on a bus of its own (the sink)
         gap = max(M2_SP, snap(BUS_GAP * self.W))
         h = min(BUS_H, snap((self.W + BUS_TOP - BUS_BOT - gap) / 2))
         self.busy = {"A": (BUS_BOT, BUS_BOT + h), "B": (self.W + BUS_TOP - h, self.W + BUS_TOP)}
-        self.extra = {}   # net -> mA that leaves the row on a bus of its own (the sink)
 
     def place(self, xc, y0):
         self.y0 = y0
@@ -382,13 +384,15 @@ class Row:
             lay.rect(CONT, x, a + CNT_ACT, x + CNT, a + CNT_ACT + CNT)
 
 
-def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y):
-    """The rppd sink, upright right of the ring: its top head on row's x bus
-    (Metal2, side A) through a Via1 array, its bottom head on the ring's
-    right column by a Metal1 strap.  As the rppd PCell draws one stripe:
-    the PolyRes body under SalBlock (Sal.c beyond it across), GatPoly heads
-    of RES_HEAD with square contacts RES_SAL_CNT from the SalBlock (Rppd.c),
-    pSD and EXTBlock RES_PSD_OV around the poly (Rppd.b, Rppd.d)."""
+def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y, straps):
+    """The rppd sink, upright right of the ring beside the first Mcas row:
+    its bottom head on that row's x bus (Metal2, side A) through a Via1
+    array and doubled on Metal3 from the row's last x strap, its top head
+    on the ring's right column by a Metal1 strap.  As the rppd PCell draws
+    one stripe: the PolyRes body under SalBlock (Sal.c beyond it across),
+    GatPoly heads of RES_HEAD with square contacts RES_SAL_CNT from the
+    SalBlock (Rppd.c), pSD and EXTBlock RES_PSD_OV around the poly (Rppd.b,
+    Rppd.d)."""
     w, l = sink["w"], sink["l"]
     assert w * J_RPPD >= ma, f"x{sink['name']}: {w:g} um of rppd for {ma:.2f} mA"
     pieces = [(a, b) for side, a, net, b in row.bus if side == "A"]
@@ -397,8 +401,8 @@ def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y):
     band = (row.y0 + row.busy["A"][0], row.y0 + row.busy["A"][1])
     x0, x1 = ring_x1 + RES_RING_SP + RES_SAL_OV, ring_x1 + RES_RING_SP + RES_SAL_OV + w
     m0, m1 = x0 + RES_POLY_OV - 0.05, x1 - RES_POLY_OV + 0.05    # the PCell's Metal1, 0.05 um over the contacts
-    top = band[0] - RES_SAL_CNT - CNT - RES_M1_OV                 # the top pad's Metal1 meets the band
-    bot = top - l
+    bot = band[1] + RES_SAL_CNT + CNT + RES_M1_OV                 # the bottom pad's Metal1 meets the band
+    top = bot + l
     # body
     lay.rect(POLYRES, x0, bot, x1, top)
     for layer in (SALBLOCK, EXTBLOCK):
@@ -409,7 +413,7 @@ def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y):
     spare = snap((w - 2 * RES_POLY_OV - n * (CNT + CNT_SP) + CNT_SP) / 2)
     assert n * I_RPPD_CONT >= ma, f"x{sink['name']}: {n} contacts a head for {ma:.2f} mA"
     pads = []
-    for edge, d in ((top, 1), (bot, -1)):
+    for edge, d in ((bot, -1), (top, 1)):
         lay.rect(GATPOLY, x0, edge, x1, edge + d * RES_HEAD)
         for layer in (PSD, EXTBLOCK):
             lay.rect(layer, x0 - RES_PSD_OV, edge, x1 + RES_PSD_OV, edge + d * (RES_HEAD + RES_PSD_OV))
@@ -418,17 +422,25 @@ def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y):
             cx = x0 + RES_POLY_OV + spare + i * (CNT + CNT_SP)
             lay.rect(CONT, cx, c0, cx + CNT, c0 + d * CNT)
         pads.append((c0 - d * RES_M1_OV, c0 + d * (CNT + RES_M1_OV)))
-    # x: the top pad's Metal1 up through the band, Via1 there, Metal2 back to the bus
-    lay.rect(METAL[1], m0, pads[0][0], m1, band[1])
+    # x: the bottom pad's Metal1 down through the band, Via1 and Via2 there,
+    # Metal2 back to the bus and Metal3 back to the row's last x strap
+    lay.rect(METAL[1], m0, band[0], m1, pads[0][0])
     cuts = lay.vias(1, m0, band[0], m1, band[1])
     assert cuts * J_VIA >= ma, f"x{sink['name']}: {cuts} Via1 for {ma:.2f} mA"
-    assert (band[1] - band[0]) * J_MX >= ma, f"x{sink['name']}: the Metal2 to x is too narrow"
     lay.rect(METAL[2], xb - VIA_W, band[0], m1, band[1])
-    # vss: a Metal1 strap from under the bottom pad to the ring's right column
+    mine = [st_ for st_ in straps if st_[2] == x and any(sg[2] == band[0] for sg, _, _ in st_[3])]
+    a, b = max(mine, key=lambda st_: st_[1])[:2]
+    assert not [st_ for st_ in straps if st_[1] > b and st_[4][0] < band[1] and st_[4][1] > band[0]], \
+        f"x{sink['name']}: a strap stands between the last x strap and the sink"
+    lay.rect(METAL[3], a, band[0], m1, band[1])
+    cuts = lay.vias(2, m0, band[0], m1, band[1])
+    assert cuts * J_VIA >= ma, f"x{sink['name']}: {cuts} Via2 for {ma:.2f} mA"
+    assert 2 * (band[1] - band[0]) * J_MX >= ma, f"x{sink['name']}: the Metal2 and Metal3 to x are too narrow"
+    # vss: a Metal1 strap from over the top pad to the ring's right column
     strap = max(ma / J_M1, RES_M1_OV * 2 + CNT)
-    lo = pads[1][0] - strap
-    assert ring_y[0] <= lo, f"x{sink['name']}: reaches under the ring"
-    lay.rect(METAL[1], ring_x1 - RING_W, lo, m1, pads[1][0])
+    hi = pads[1][0] + strap
+    assert hi <= ring_y[1], f"x{sink['name']}: reaches over the ring"
+    lay.rect(METAL[1], ring_x1 - RING_W, pads[1][0], m1, hi)
 
 
 # ---------------------------------------------------------------- floorplan
@@ -459,13 +471,13 @@ def st_row(st, cs, n_st, n_left, n_right, nets, conn_st, conn_cs):
 def build(devices, out):
     sinks = [d for d in devices.values() if d["model"] == "rppd"]
     devices = {k: d for k, d in devices.items() if d["model"] != "rppd"}
-    mt, st, mc, cm, cr, cs, rf = (devices[k] for k in ("mt", "st", "mc", "cm", "cr", "cs", "ref"))
+    assert set(devices) == set(CURRENT_MA), f"venla_core holds {sorted(devices)}: this floorplan draws {sorted(CURRENT_MA)}"
+    mt, st, mc, cm, cr, cs = (devices[k] for k in ("mt", "st", "mc", "cm", "cr", "cs"))
     s, x, dr, vss = mt["s"], mt["d"], mc["d"], mt["b"]
-    gm, ga, vcas, vb, va, xr, ref = mt["g"], st["g"], mc["g"], cm["g"], cs["g"], cm["d"], rf["d"]
+    gm, ga, vcas, vb, va, xr = mt["g"], st["g"], mc["g"], cm["g"], cs["g"], cm["d"]
     # the circuit this floorplan is drawn for
     assert (st["d"], st["s"], mc["s"], cr["g"], cr["d"], cr["s"]) == (x, s, x, vcas, vb, xr)
-    assert (cm["s"], cs["s"], cs["d"], rf["g"], rf["s"]) == (vss, vss, va, vb, vss)
-    assert rf["ng"] % 2 == 0 and math.isclose(rf["w"] / rf["ng"], cm["w"] / cm["ng"]), "the DAC reference: CTm's fingers, half each side"
+    assert (cm["s"], cs["s"], cs["d"]) == (vss, vss, va)
     assert all(d["b"] == vss for d in devices.values()), "lv NMOS bodies are the substrate, vss"
     assert len(sinks) <= 1, "one rppd at most, the sink from x to vss"
     sink = sinks[0] if sinks else None
@@ -484,10 +496,7 @@ def build(devices, out):
     n_mt_l = mt["ng"] // 2
     rows = [st_row(st, cs, st["ng"] - st["ng"] // 2, quarter[0], quarter[2], (s, x, vss, va), conn_st, conn_cs),
             Row([Island(mt, n_mt_l, s, x, conn_st),
-                 Island(rf, rf["ng"] // 2, vss, ref, {vss: "down", ref: "A"}, special=True),
                  Island(cm, cm["ng"], vss, xr, {vss: "down", xr: "B"}, special=True),
-                 Island(rf, rf["ng"] // 2, *((vss, ref) if (rf["ng"] // 2) % 2 == 0 else (ref, vss)),
-                        {vss: "down", ref: "A"}, special=True),
                  Island(mt, mt["ng"] - n_mt_l, *((s, x) if (mt["ng"] - n_mt_l) % 2 == 0 else (x, s)), conn_st)],
                 gm),
             st_row(st, cs, st["ng"] // 2, quarter[3], quarter[1], (s, x, vss, va), conn_st, conn_cs)]
@@ -496,7 +505,9 @@ def build(devices, out):
     # Mcas rows about as wide, CTr at the centre of the first
     conn_mc = {x: "A", dr: "B"}
     cr_isl = lambda: Island(cr, cr["ng"], xr, vb, {xr: "A", vb: "B"}, reach=True)
-    mc_isl = lambda n, start=dr: Island(mc, n, start, x if start == dr else dr, conn_mc)
+    # source-drain-source: dr's strips each shared by two fingers, x at the
+    # island's ends, so dr has the fewest strips and the least junction
+    mc_isl = lambda n, start=x: Island(mc, n, start, x if start == dr else dr, conn_mc)
     n1 = 2
     while 2 * (n1 + 2) <= mc["ng"] and Row([mc_isl(n1 + 2), cr_isl(), mc_isl(n1 + 2)], vcas).width <= width:
         n1 += 2
@@ -506,9 +517,11 @@ def build(devices, out):
         cap += 2
     rest = mc["ng"] - 2 * n1
     n_rows = math.ceil(rest / cap) if rest > 0 else 0
-    mrows = [Row([mc_isl(n1), cr_isl(), mc_isl(n1, dr if n1 % 2 == 0 else x)], vcas)]
+    mrows = [Row([mc_isl(n1), cr_isl(), mc_isl(n1, x if n1 % 2 == 0 else dr)], vcas)]
+    pairs = rest // 2            # even islands, each x ... x
     for i in range(n_rows):
-        mrows.append(Row([mc_isl(rest // n_rows + (1 if i < rest % n_rows else 0))], vcas))
+        n = 2 * (pairs // n_rows + (1 if i < pairs % n_rows else 0)) + (rest % 2 if i == n_rows - 1 else 0)
+        mrows.append(Row([mc_isl(n)], vcas))
     rows += mrows
     lower, upper = rows[:3], rows[3:]
 
@@ -523,7 +536,7 @@ def build(devices, out):
     lay = Layout("venla_core")
     if sink:
         # the sink's current reaches its bus through the top row's x straps
-        rows[-1].extra[x] = sink_ma
+        mrows[0].extra[x] = sink_ma
 
     # ring: a ptap under every row, one over the last, two side columns
     for r in rows:
@@ -538,8 +551,6 @@ def build(devices, out):
             yy = snap(y_lo + CNT_ACT + j * (CNT + CNT_SP))
             lay.rect(CONT, a + (RING_W - CNT) / 2, yy, a + (RING_W + CNT) / 2, yy + CNT)
     lay.label(1, vss, ring_x0, y_lo, ring_x0 + RING_W, y_lo + RING_W)
-    if sink:
-        draw_sink(lay, sink, sink_ma, rows[-1], x, ring_x1, (y_lo, y_hi))
 
     # devices and gate straps; gm and vcas leave left, ga right
     exits = {gm: (edge_l, None), vcas: (edge_l, None), ga: (None, edge_r)}
@@ -550,15 +561,14 @@ def build(devices, out):
     # Metal3 straps: (x0, x1, net, landings [(segment, via x0, via x1)], y span)
     m1 = rows[1]
     va_band = (m1.y0 + 0.1, m1.y0 + 0.6)          # va leaves on Metal4 here
-    ref_band = (m1.y0 + 0.9, m1.y0 + 1.3)         # and ref here, to the left
+    xr_band = (m1.y0 + 0.9, m1.y0 + 1.3)          # and xr here, to the left
     trunk_h = {net: max(TRUNK_H, 10 * GRID * math.ceil(sum(r.current(net) for r in rs) / J_MX / (10 * GRID) - 1e-9))
                for net, rs in ((s, lower), (dr, upper))}
     trunk_s = (rows[0].y0 + TAP[0] - 0.6 - trunk_h[s], rows[0].y0 + TAP[0] - 0.6)
     top_tap = rows[-1].y0 + rows[-1].W + ROW_GAP + TAP[1]
     trunk_d = (top_tap + 0.6, top_tap + 0.6 + trunk_h[dr])
     reach = {s: (lower, trunk_s), dr: (upper, trunk_d), x: (rows, None),
-             va: ([rows[0], rows[2]], va_band), vb: ([rows[1], rows[3]], None), xr: ([rows[1], rows[3]], None),
-             ref: ([rows[1]], ref_band)}
+             va: ([rows[0], rows[2]], va_band), vb: ([rows[1], rows[3]], None), xr: ([rows[1], rows[3]], xr_band)}
     straps = []
 
     def free(a, b):
@@ -584,24 +594,21 @@ def build(devices, out):
         group = [(r, i) for r, i in cts if half(sum(i.g1) / 2)]
         lo, hi = max(i.g1[0] for r, i in group), min(i.g1[1] for r, i in group)
         if hi - lo >= sw:         # one strap lands on both rows' CTs
-            assert strap((lo + hi - sw) / 2, (lo + hi + sw) / 2, va, need=len(group))
+            placed = strap((lo + hi - sw) / 2, (lo + hi + sw) / 2, va, need=len(group))
+            assert placed, "no va strap on both rows' CTs"
         else:
             for r, i in group:   # one each, joined on the Metal4 band
                 c = sum(i.g1) / 2
-                assert strap(c - sw / 2, c + sw / 2, va, only=[r])
+                placed = strap(c - sw / 2, c + sw / 2, va, only=[r])
+                assert placed, "no va strap on a CTs island"
     ctm = next(i for i in rows[1].islands if i.dev is cm)
     ctr = next(i for i in rows[3].islands if i.dev is cr)
     side = {net: k for k, (a, net, b) in ctr.bus.items()}
     vb_lo = max(ctm.g1[0], ctr.bus[side[vb]][0])
     xr_hi = min(ctm.bus["B"][2], ctr.bus[side[xr]][2])   # CTm's drain and CTr's source
     assert xr_hi - vb_lo >= 2 * sw + M2_SP, "no room for the vb and xr straps"
-    assert strap(vb_lo, vb_lo + sw, vb, need=2) and strap(xr_hi - sw, xr_hi, xr, need=2)
-    # ref: one strap on the middle of each half of the DAC reference
-    halves = [i for i in rows[1].islands if i.dev is rf]
-    for isl in halves:
-        c = (isl.x0 + isl.x1) / 2
-        assert free(c - sw / 2, c + sw / 2) and strap(c - sw / 2, c + sw / 2, ref), "no room for a ref strap"
-
+    placed = strap(vb_lo, vb_lo + sw, vb, need=2), strap(xr_hi - sw, xr_hi, xr, need=2)
+    assert all(placed), "the vb or xr strap misses CTm or CTr"
     # regular straps mirrored about the centre, x and sd (s below, dr above) in turn
     kind = "x"
     pos = xc + max(max(abs(st_[0] - xc), abs(st_[1] - xc)) + STRAP_GAP for st_ in straps
@@ -643,10 +650,18 @@ def build(devices, out):
     for net, rs in ((s, lower), (dr, upper)):
         width_m3 = sum(b - a for a, b, n, _, _ in straps if n == net)
         assert width_m3 * J_MX >= sum(r.current(net) for r in rs) <= trunk_h[net] * J_MX, f"{net} straps too narrow"
+    # the bias nets' DC maxima: CTs's DAC current on va, iref through CTr on
+    # vb and through CTm on xr
+    bias_ma = {va: cs["ma"], vb: cr["ma"], xr: cm["ma"]}
     for a, b, net, lands, (lo, hi) in straps:
         lay.rect(METAL[3], a, lo, b, hi)
         for sg, c0, c1 in lands:
-            lay.vias(2, c0, sg[2], c1, sg[3], iny=VIA_SIDE)
+            cuts = lay.vias(2, c0, sg[2], c1, sg[3], iny=VIA_SIDE)
+            assert net not in bias_ma or cuts * J_VIA >= bias_ma[net], f"{net}: {cuts} Via2"
+        assert net not in bias_ma or (b - a) * J_MX >= bias_ma[net], f"{net} strap too narrow"
+
+    if sink:
+        draw_sink(lay, sink, sink_ma, mrows[0], x, ring_x1, (y_lo, y_hi), straps)
 
     # trunks and edge columns
     lay.rect(METAL[3], ring_x0, trunk_s[0], ring_x1, trunk_s[1])
@@ -671,17 +686,22 @@ def build(devices, out):
             va_x.append((a, b))
     lay.rect(METAL[4], va_x[0][0], va_band[0], edge_r, va_band[1])
     for a, b in va_x:
-        lay.vias(3, a, va_band[0], b, va_band[1], iny=VIA_SIDE)
+        cuts = lay.vias(3, a, va_band[0], b, va_band[1], iny=VIA_SIDE)
+        assert cuts * J_VIA >= bias_ma[va], f"{va}: {cuts} Via3"
     lay.label(4, va, edge_r - EDGE_W, va_band[0], edge_r, va_band[1])
     a, b, _, _, (lo, hi) = next(st_ for st_ in straps if st_[2] == vb)
-    lay.rect(METAL[4], edge_l, hi - 0.5, b, hi)
-    lay.vias(3, a, hi - 0.5, b, hi, iny=VIA_SIDE)
-    lay.label(4, vb, edge_l, hi - 0.5, edge_l + EDGE_W, hi)
-    ref_x = sorted((a, b) for a, b, n, _, _ in straps if n == ref)
-    lay.rect(METAL[4], edge_l, ref_band[0], ref_x[-1][1], ref_band[1])
-    for a, b in ref_x:
-        lay.vias(3, a, ref_band[0], b, ref_band[1], iny=VIA_SIDE)
-    lay.label(4, ref, edge_l, ref_band[0], edge_l + EDGE_W, ref_band[1])
+    vb_band = (hi - 0.5, hi)
+    lay.rect(METAL[4], edge_l, vb_band[0], b, vb_band[1])
+    lay.vias(3, a, vb_band[0], b, vb_band[1], iny=VIA_SIDE)
+    lay.label(4, vb, edge_l, vb_band[0], edge_l + EDGE_W, vb_band[1])
+    # xr, a port since the bias block regulates it, leaves left like vb
+    a, b, _, _, _ = next(st_ for st_ in straps if st_[2] == xr)
+    lay.rect(METAL[4], edge_l, xr_band[0], b, xr_band[1])
+    cuts = lay.vias(3, a, xr_band[0], b, xr_band[1], iny=VIA_SIDE)
+    assert cuts * J_VIA >= bias_ma[xr], f"{xr}: {cuts} Via3"
+    lay.label(4, xr, edge_l, xr_band[0], edge_l + EDGE_W, xr_band[1])
+    for net, band in ((va, va_band), (vb, vb_band), (xr, xr_band)):
+        assert (band[1] - band[0]) * J_MX >= bias_ma[net], f"{net}: Metal4 too narrow"
 
     # the cascode node keeps its name: a label on one of its straps
     a, b, _, _, (lo, hi) = next(st_ for st_ in straps if st_[2] == x)
