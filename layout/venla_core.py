@@ -22,16 +22,23 @@ bus on Metal2 and, over it, on Metal3 from the row's last x strap; its top
 head joins the ring on Metal1.  Each island of fingers has a poly dummy on
 the field at either end, and a ptap strip under it; the strips and two side
 columns make the vss ring.  Mcas's islands run source-drain-source, so each
-dr strip is shared by two fingers.  Sources and drains go up Metal1 strips
-to two Metal2 buses over each row, and Metal3 straps join the buses: s down
-to its trunk, dr up to its trunk, x between the transconductor rows and the
-Mcas rows only.  Gates are strapped on Metal2 over each row (track G1),
+dr strip is shared by two fingers.  A strip to a bus holds the contacts of
+its bus's half of the finger only (the lower bus's net, x in Mcas and s in
+MT and ST, on the lower half; dr and x on the upper), so the strips of two
+nets never face each other on Metal1 and no bus runs over the other net's
+strips: Magic's Metal1 sidewall between them was most of dr - x.
+Strips go up Metal1 to two Metal2 buses over each row, each bus as tall as
+the row's current needs, and Metal3 straps 1.4 um apart join the buses: s
+down to its trunk, dr up to its trunk, x between the transconductor rows and
+the Mcas rows only.  Gates are strapped on Metal2 over each row (track G1),
 which jumps to track G2 over an island whose gate net is not the row's.
 gm, vcas, vb and xr leave left, ga and va right.
 
 Device geometry follows the kit's nmos PCell (sg13g2_pycell_lib/ihp/
 nmos_code.py): 0.16 um contacts 0.07 um inside Activ and 0.11 um from
-GatPoly, a 0.18 um poly end cap.  The sink follows its rppd PCell
+GatPoly, a 0.18 um poly end cap; only the contacts' halving above is not
+the PCell's (salicided diffusion carries a finger's tens of uA over half its
+width).  The sink follows its rppd PCell
 (rppd_code.py, one straight stripe, square contacts): a PolyRes body under
 SalBlock, GatPoly heads with a row of contacts 0.2 um from the SalBlock,
 pSD and EXTBlock over all.  Layer numbers are those of sg13g2.lyp, rule
@@ -75,7 +82,10 @@ G2 = (0.74, 1.04)           # Metal2 jump track, 0.24 um over G1
 BUS_BOT = -0.12             # lower bus, 0.24 um over the row below's G2
 BUS_TOP = -0.10             # upper bus, 0.24 um under G1
 BUS_GAP = 0.15              # bus to bus, a share of W: less x to dr coupling
-BUS_H = 0.90                # at most: a bus over the other net's strips couples to them
+BUS_H = 0.90                # at most
+BUS_PAD = 0.30              # at least, over the Activ's bottom: one Via1 on its pad
+BUS_G1_SHARE = 1 / 3        # the upper bus stands this share of the free span under G1,
+                            # the rest over the lower bus (Metal2 sidewall goes as 1/space)
 # under the row: dummy contact and the ptap strip (vss)
 DUMMY_PAD = (-0.43, -0.13)  # poly pad, 0.07 um over the ptap's Activ (Gat.d)
 DUMMY_CNT = (-0.36, -0.20)  # its Metal1 0.2 um from the strips' (M1.b)
@@ -86,7 +96,8 @@ ROW_GAP = 1.40              # next row's Activ bottom sits at W + ROW_GAP
 RING_W = 0.36         # ptap side columns of the ring
 RING_SP = 0.50        # ring to the widest row: clears the end dummy's pad (Gat.d, Cnt.e, M1.b)
 STRAP_W = {"sd": 1.0, "x": 0.71, "special": 0.4}   # x: two Via2 columns
-STRAP_GAP = 0.80      # x straps stand this far from the s and dr straps
+STRAP_GAP = 1.40      # straps stand this far apart: fewer of them cross the other net's buses, and
+                      # their Metal3 sidewall to a neighbour of another net falls as 1 / space
 TRUNK_H = 3.0         # at least: a trunk carries its net's whole current at J_MX
 EDGE_W = 0.6
 
@@ -248,12 +259,17 @@ class Island:
         ny = max(1, int((wf - 2 * CNT_ACT + CNT_SP) / (CNT + CNT_SP) + 1e-6))
         dy = 0 if ny == 1 else (wf - 2 * CNT_ACT - ny * CNT) / (ny - 1)
         cy = [CNT_ACT + j * (CNT + dy) for j in range(ny)] if ny > 1 else [(wf - CNT) / 2]
+        # a strip to a bus takes only the contacts on its bus's half of the
+        # finger, so the two nets' strips never face each other on Metal1
+        # and neither runs under the other's bus
+        half = {"A": [y for y in cy if y + CNT / 2 < wf / 2], "B": [y for y in cy if y + CNT / 2 > wf / 2]}
         for c, net in zip(self.cx, self.nets):
-            for y in cy:
-                lay.rect(CONT, c, y0 + snap(y), c + CNT, y0 + snap(y) + CNT)
             side = self.conn[net]
-            lo = TAP_REACH if side == "down" else 0
-            hi = M1_BAR[1] + W if side == "up" else W
+            ys = half.get(side) or cy
+            for y in ys:
+                lay.rect(CONT, c, y0 + snap(y), c + CNT, y0 + snap(y) + CNT)
+            lo = TAP_REACH if side == "down" else 0 if side != "B" or ys is cy else snap(ys[0]) - CNT_ACT
+            hi = M1_BAR[1] + W if side == "up" else W if side != "A" or ys is cy else snap(ys[-1]) + CNT + CNT_ACT
             lay.rect(METAL[1], c - ov, y0 + lo, c + CNT + ov, y0 + hi)
             if side in ("A", "B"):
                 # up to two Via1 to the bus, on a pad wide enough for them
@@ -298,9 +314,21 @@ class Row:
         self.gap = 2 * DUMMY_SP + self.L
         self.width = sum(i.width for i in islands) + self.gap * (len(islands) - 1)
         self.extra = {}   # net -> mA that leaves the row on a bus of its own (the sink)
+        # each bus as tall as its row's current needs on one landing, as
+        # far as the row has room; the upper bus sits low enough in the
+        # strips' half to keep clear of the gate strap G1 as well as of the
+        # lower bus
         gap = max(M2_SP, snap(BUS_GAP * self.W))
-        h = min(BUS_H, snap((self.W + BUS_TOP - BUS_BOT - gap) / 2))
-        self.busy = {"A": (BUS_BOT, BUS_BOT + h), "B": (self.W + BUS_TOP - h, self.W + BUS_TOP)}
+        room = snap((self.W + BUS_TOP - BUS_BOT - gap) / 2)
+        need = {side: max([self.current(n) for i in islands for n, sd in i.conn.items() if sd == side] or [0])
+                for side in ("A", "B")}
+        h = {side: min(BUS_H, room, max(BUS_PAD - (BUS_BOT if side == "A" else 0),
+                                        10 * GRID * math.ceil(need[side] / J_MX / (10 * GRID) - 1e-9)))
+             for side in ("A", "B")}
+        free = self.W + G1[0] - (BUS_BOT + h["A"]) - h["B"]
+        top = self.W + G1[0] - max(G1[0] - BUS_TOP, snap(BUS_G1_SHARE * free))
+        top = max(top, min(self.W + BUS_TOP, snap(self.W / 2 + h["B"])))
+        self.busy = {"A": (BUS_BOT, BUS_BOT + h["A"]), "B": (top - h["B"], top)}
 
     def place(self, xc, y0):
         self.y0 = y0
