@@ -237,8 +237,13 @@ VARIANTS = {
     "carried_in_c2_20": [BIAS_STAND_IN, edit(TAP_NOW, w=20)],
     # C1 24 um: S21 0.5 dB lower (11.14 dB at ss_hot). Failed; so a smaller C1
     "carried_in_c1_24": [BIAS_STAND_IN, edit(C1_NOW, w=24)],
+    # C1 16 um: the centring swings between two Lg (S11 dip 2.41 and 2.47 GHz) and stops. Failed
     "carried_in_c1_16": [BIAS_STAND_IN, edit(C1_NOW, w=16)],
+    # C1 14 um: not run to its end (stopped with C1 16 um's run)
     "carried_in_c1_14": [BIAS_STAND_IN, edit(C1_NOW, w=14)],
+    # C1 18 um: S21 11.66 dB at ss_hot and no code of ss_hot in the slope window. Failed;
+    # C1 20 um and C2 16 um stay
+    "carried_in_c1_18": [BIAS_STAND_IN, edit(C1_NOW, w=18)],
     # the sink transconductor, judged centred and wire-loaded with --next-bias, five corners
     # (doc/records/attempt_NAME.txt). Floors below are tt, ss_cold, ss_hot, ff_hot in dBm.
     # No tap: floors +21.7, +15.2, +10.1, +3.3; smallest third order at 5, 2, 1, 6. Fails at
