@@ -6,7 +6,7 @@
 .include venla_trim.sp
 
 .subckt venla rfin rfout iref t2 t1 t0 auxen vdd vss
-.param lg=6.29n ls=0.8n ld=3.74n
+.param lg=6.20n ls=0.8n ld=3.82n
 
 * input match
 xlg rfin in venla_coil l={lg}
