@@ -47,7 +47,7 @@ pending:
 # Vds - Vdsat of every device in the bias path at codes 0 and 7
 headroom: layout
 	signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic > /dev/null
-	@grep -E '^(code|x_minus_s_mv|vdd_minus_vcas_mv|headroom_mv) ' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
+	@grep -E '^(code|headroom_mv) ' build/signoff/venla.sim.headroom/spec/headroom/$(CORNER)/run.log
 
 # gm/ID sweeps that give the core's sizes
 sizing:
@@ -86,7 +86,7 @@ crossings: setup layout
 	    schematic=; [ $$bench = headroom ] && schematic=--schematic; \
 	    echo "== $$bench ($$config) at $$corner $$at $$schematic"; \
 	    signoff sim signoff/$$config.toml $$bench --corner $$corner $$at $$schematic --out $$out || status=1; \
-	    [ $$bench = headroom ] && grep -hE '^(code|x_minus_s_mv|vdd_minus_vcas_mv|headroom_mv) ' $$out/spec/headroom/*/run.log; \
+	    [ $$bench = headroom ] && grep -hE '^(code|headroom_mv) ' $$out/spec/headroom/*/run.log; \
 	  done; \
 	done; \
 	exit $$status

@@ -1,8 +1,7 @@
 * venla_core alone at DC: MT's current from the CTm mirror, and ST's at code 4
 * The core's next stages in place: iref and the DAC current from PMOS
 * mirrors on vdd, the 30 kOhm rhigh gate feeds of ip/venla.sp, vcas from a
-* replica of Mcas over a resistor, dr to vdd through a resistor. MT's current
-* is i(vs) with ST off: the sink at x returns to vss, not through s.
+* replica of Mcas over a resistor, dr to vdd through a resistor.
 .param itrim=13u
 
 vsupply vdd 0 {vdd}
@@ -20,26 +19,28 @@ ibtrim ptrim 0 {itrim}
 xmtrimd ptrim ptrim vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmtrimo va ptrim vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
-* vcas: a Mcas replica at Mcas's density (7.1 uA/um at 0.18 um) plus 0.42 V
+* vcas: a Mcas replica at Mcas's density (6.25 uA/um) plus 0.3 V
 ibcas pcas 0 10u
 xmcasd pcas pcas vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xmcaso vcas pcas vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-rcas vcas vrep 42k
-xmcasrep vrep vrep 0 0 sg13_lv_nmos w=1.4u l=0.18u ng=1
+rcas vcas vrep 30k
+xmcasrep vrep vrep 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * gate feeds as in ip/venla.sp
 xrm vb gm 0 rhigh w=0.5u l=9.2u
 xra va ga 0 rhigh w=0.5u l=9.2u
 
-* load: dr to vdd through 30 Ohm, for the pair and the sink; s to vss through a 0 V meter
-rload vdd dr 30
+* load: dr to vdd through 40 Ohm; s to vss through a 0 V meter
+rload vdd dr 40
 vs s 0 0
 
-* xr, the replica's source, is read only: the bias block regulates it in the LNA
-xdut gm ga s dr vb va vcas xr 0 venla_core
+* the DAC reference's drain held where the bias block's cascode holds it
+vrefd ref 0 0.28
+
+xdut gm ga s dr vb va vcas ref 0 venla_core
 
 .control
-save i(vs) i(virefm) v(xdut.x) v(xr) v(vcas) v(vb) v(va) v(dr)
+save i(vs) i(virefm) i(vrefd) v(xdut.x) v(vcas) v(vb) v(va) v(dr)
 op
 let core_ma = 1e3*i(vs)
 let iref_ua = 1e6*i(virefm)
@@ -48,8 +49,8 @@ let vcas_v = v(vcas)
 let vb_v = v(vb)
 let va_v = v(va)
 let dr_v = v(dr)
-let xr_v = v(xr)
-print core_ma iref_ua x_v xr_v vcas_v vb_v va_v dr_v
+let dac_ref_ma = -1e3*i(vrefd)
+print core_ma iref_ua x_v vcas_v vb_v va_v dr_v dac_ref_ma
 * ST off, as with auxen low: no DAC current, va sinks to vss through CTs
 * and MT alone carries i(vs); ST's share is the difference
 alterparam itrim = 0

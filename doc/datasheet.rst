@@ -169,7 +169,7 @@ The record is doc/records/crossings.txt (``make crossings``, 4.6 minutes). The s
 Layout
 ------
 
-venla_core is drawn by ``layout/venla_core.py`` (gdstk), which takes every size from ip/venla_core.sp. From the bottom: the s trunk, ST's first row, MT in two halves with CTm at the centre between them, ST's second row, then Mcas in three rows with CTm's cascode replica at the centre of the first, and the dr trunk. CTs fingers sit in four quarter positions among ST's, so MT, CTm, ST and CTs share one centroid. Mcas runs source-drain-source, so each dr strip serves two fingers. Each source or drain strip holds only the contacts on its own bus's half of the finger, so x faces neither dr nor s on Metal1. The sink stands right of the ring beside the first Mcas row, and its link to x runs on Metal2 and Metal3 for its worst case of 2.19 mA (x at 0.5 V over the fast corner's sheet resistance). vb and xr leave on Metal4 to the left, va to the right. Dummies are poly lines at the row ends. A ptap strip under every row joins a vss ring. The cell is 53.7 um by 34.5 um (``make layout``). ``signoff run signoff/venla_core.toml`` passes DRC and LVS, and its extraction (``signoff extract signoff/venla_core.toml venla_core``) puts 100 fF of wiring on x (24 fF of it to dr), 57 fF on dr, 45 fF on s, 63 fF on ga, 23 fF on gm and 8 fF on xr, against 198, 101, 148, 71, 43 and 26 fF on the circuit before the sink.
+venla_core is drawn by ``layout/venla_core.py`` (gdstk), which takes every size from ip/venla_core.sp. From the bottom: the s trunk, ST's first row, MT in two halves with CTm at the centre between the two halves of the DAC reference, ST's second row, then Mcas in five rows with CTm's cascode replica in the first, and the dr trunk. CTs fingers sit in four quarter positions among ST's, so MT, CTm, the DAC reference, ST and CTs share one centroid. The reference's drain, ref, leaves on Metal4 to the left. Dummies are poly lines at the row ends. A ptap strip under every row joins a vss ring. The cell is 37.8 um by 38.9 um (``make layout``). ``signoff run signoff/venla_core.toml`` passes DRC and LVS, and its extraction (as served to the trim_mc bench, tt) puts 198 fF of wiring on x (101 fF of it to dr), 148 fF on dr, 71 fF on s, 43 fF on ga, 26 fF on gm and 8 fF on ref.
 
 .. image:: venla_core_layout.png
 

@@ -216,8 +216,3 @@ In ST's current a code, what the nulls ask of the DAC is this. With a base near 
 
 
 The mended Mcas fit and the slope guard changed the verdict on the quarter-unit base. Rerun with both (``python3 sizing/variants.py sink_15m_l018_d140_st320_c2_16_base025 --corners tt,ss_cold,ss_hot,ff_hot,ff_cold --next-bias``, attempt_sink_15m_l018_d140_st320_c2_16_base025_mended_fit.txt, model and schematic), the trim picks codes 2, 2, 4 and 3 at tt, ss_cold, ss_hot and ff_hot (+9.19, +6.25, +7.80 and +10.45 dBm, +7.09 dBm at code 6 at ff_cold), the third order is smallest at 3, 2, 2 and 5, the floors are +12.2, +14.3, +21.1 and +20.9 dBm, S21 12.04 to 13.63 dB, NF 2.26 dB at tt and 2.77 dB at worst, 9.94 mW and the figure of merit 14.0 dB on the model. This is the chosen candidate. Its eight-code two-tone sweep at tt (attempt_..._base025_eight_codes_tt.txt, schematic) runs from +4.64 dBm at code 0 to +10.48 dBm at code 3; codes 3 to 7 bend their upper product's slope under 2.7, so the best qualifying code is 2 (+9.37 dBm, slopes 2.85, 2.89 and 2.81), which the trim picks; the model lies within 0.2 dB and 0.06 in slope of the worse product at every code. With the two-tone IIP3 the figure of merit at tt is 14.2 dB. At ff_hot the sweep stops at -38 dBm, where the deepest code's IM3 stands only 18.3 dB over the numerical floor at the bench's 1 ps step and 18.2 dB at 0.5 ps (``..._base025_eight_codes_ff_hot_1ps.txt``, ``..._half_step.txt``): the floor, -156 dBm a bin, does not move with the step, so it is the solver's tolerance (reltol 1e-5) that a sweep of this null needs tightened, with its time measured first. Over 30 mismatch samples at tt (``--bench trim_mc``, schematic) the trim picks codes 1 to 4 in every sample (1 in 14, 2 in 7, 3 in 6, 4 in 3) with the DAC unit at 0.84 to 1.05 uA (6.1 % sigma), but the stand-in holds x - s at 420 mV in every sample, so the bias's own mismatch, which spreads x - s by 17.5 mV sigma on the circuit as built, is not in this figure.
-
-Two-tone floor at a deep null
------------------------------
-
-The chosen candidate's eight-code sweep at ff_hot was refused at -38 dBm, its IM3 18.3 dB over a floor of -156 dBm a bin, at 1 ps and at 0.5 ps alike. That the solver's tolerance set the floor was the first guess, and it was wrong: the same deck at reltol 1e-6 (abstol 1e-12, chgtol 1e-16) gave the same floor, -156.09 dBm a bin (reltol 1e-6 with abstol 1e-15 stopped at 10 fs on a too-small step). Read bin by bin, the floor is not spread evenly: it is the odd bins next to the tones (2.44 GHz, between both, at -143 dBm; 2.36 and 2.52 GHz at -149 dBm), and the median empty bin lies at -172 dBm. A run of the same deck from 5 to 155 ns (doc/records/twotone_floor_ramp.txt, ngspice on the bench's deck, schematic core) shows that floor falling by about 2.5 dB every 25 ns: a slow settling, not numerical noise. Cause: a sine that starts abruptly at zero phase leaves a net charge of about A/omega on the DC blocks Cm and Ca, which drains through Rm and Ra (30 kOhm, some 200 ns); the gain moves with it during the record and leaks into the bins beside the tones, and at two bins it lands on the IM3 products (the lower product read -137.71 dBm at 30 ns against -137.90 dBm settled). Starting the tones at 90 degrees instead made it 60 dB worse, because the step then charges the blocks. Fix: the bench's tones rise over 2 ns with a raised cosine (venla/twotone.py, RAMP); at 30 ns the floor is -164.7 dBm a bin, 8.7 dB lower, and the IM3 of both products lies within 0.17 dB of its settled value.

@@ -6,33 +6,32 @@
 .include venla_trim.sp
 
 .subckt venla rfin rfout iref t2 t1 t0 auxen vdd vss
-.param lg=6.20n ls=0.8n ld=3.82n
+.param lg=7.0n ls=0.8n ld=3.72n
 
 * input match
 xlg rfin in venla_coil l={lg}
 xcm in gm cap_cmim w=58u l=58u
 xca in ga cap_cmim w=58u l=58u
 xcgx in s cap_cmim w=12u l=12u
-xrm vb gm vss rhigh w=0.5u l=9.2u
+xrm iref gm vss rhigh w=0.5u l=9.2u
 xra va ga vss rhigh w=0.5u l=9.2u
 xls s vss venla_coil l={ls}
 
 * transconductor and cascode
-xcore gm ga s dr vb va vcas xr vss venla_core
+xcore gm ga s dr iref va vcas ref vss venla_core
 
 * load tank and tap
 * Mcas's drain and the tap tune Ld to 2.44 GHz without a fixed tank capacitor
 xld vdd dr venla_coil l={ld}
 xc1 dr rfout cap_cmim w=20u l=20u
-* C2 16 um: the tap that keeps S21 at 12 dB or more at ss_hot with the sink
-xc2 rfout vss cap_cmim w=16u l=16u
+xc2 rfout vss cap_cmim w=36u l=36u
 
 * bias and trim
-xbias iref vb vcas xr vbp vdd vss venla_bias
+xbias iref vcas vbp ref vdd vss venla_bias
 xtrim va vbp t2 t1 t0 auxen vdd vss venla_trim
 
 * decoupling
-xcvb vb vss cap_cmim w=36u l=36u
+xcvb iref vss cap_cmim w=36u l=36u
 xcva va vss cap_cmim w=36u l=36u
 * 20 pF, because Mcas's gate capacitance takes RF current from vcas
 xcvc vcas vss cap_cmim w=115u l=115u

@@ -19,11 +19,10 @@ xn0b m0 auxen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp0a e0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xp0b e0 auxen vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* base, always on with auxen: a quarter unit, one unit cell 4 um long, so
-* that the null of the third order falls in codes 2 to 5 at tt, ss_cold,
-* ss_hot and ff_hot with the sink at x (sizing/variants.py,
-* sink_15m_l018_d140_st320_c2_16_base025); code 0 puts ST near 5 uA
-xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ the unit's width at four times its length
+* base, always on with auxen: one unit cell, so code 0 puts ST at about
+* 10 uA. One unit a step keeps ST at 10 to 80 uA, under the IIP3 optimum,
+* where the IM3 slope at -32 dBm stays clear of 2.7 on the extracted core.
+xub_1 db vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ same unit as vbp diode, no cascode room
 xsb db ab va vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 1u per uA, equal drop per group
 
 * t2: 4 unit cells

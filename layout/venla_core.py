@@ -9,36 +9,27 @@ to top:
 
     s trunk (Metal3)
     ST row A   ST segments, CTs islands at a quarter and three quarters
-    MT row     two MT halves, CTm at the centre between them
+    MT row     two MT halves, CTm at the centre between the two halves of
+               the DAC reference
     ST row B   as row A
     Mcas rows  Mcas; CTr, CTm's cascode replica, at the centre of the first
     dr trunk (Metal3)
 
-so MT, ST, CTm and CTs share one centroid.  The ST rows are the widest and
-set the ring; the MT row, half as wide, leaves field at its ends.  The DC
-sink from x to vss, an rppd line in the netlist, stands upright outside the
-ring to the right of the first Mcas row: its bottom head joins that row's x
-bus on Metal2 and, over it, on Metal3 from the row's last x strap; its top
-head joins the ring on Metal1.  Each island of fingers has a poly dummy on
-the field at either end, and a ptap strip under it; the strips and two side
-columns make the vss ring.  Mcas's islands run source-drain-source, so each
-dr strip is shared by two fingers.  A strip to a bus holds the contacts of
-its bus's half of the finger only (the lower bus's net, x in Mcas and s in
-MT and ST, on the lower half; dr and x on the upper), so the strips of two
-nets never face each other on Metal1 and no bus runs over the other net's
-strips: Magic's Metal1 sidewall between them was most of dr - x.
-Strips go up Metal1 to two Metal2 buses over each row, each bus as tall as
-the row's current needs, and Metal3 straps 1.4 um apart join the buses: s
-down to its trunk, dr up to its trunk, x between the transconductor rows and
-the Mcas rows only.  Gates are strapped on Metal2 over each row (track G1),
-which jumps to track G2 over an island whose gate net is not the row's.
-gm, vcas, vb and xr leave left, ga and va right.
+so MT, ST, CTm, the DAC reference and CTs share one centroid.  A DC sink
+from x to vss, an rppd line in the netlist, stands upright outside the ring
+to the right of the Mcas rows: its top head joins the top Mcas row's x bus
+on Metal2, its bottom head the ring on Metal1.  Each island of fingers has a
+poly dummy on the field at either end, and a ptap strip under it; the
+strips and two side columns make the vss ring.  Sources and drains go up
+Metal1 strips to two Metal2 buses over each row, and Metal3 straps join
+the buses: s down to its trunk, dr up to its trunk, x between the
+transconductor rows and the Mcas rows only, 0.8 um clear of the others.
+Gates are strapped on Metal2 over each row (track G1), which jumps to
+track G2 over an island whose gate net is not the row's.
 
 Device geometry follows the kit's nmos PCell (sg13g2_pycell_lib/ihp/
 nmos_code.py): 0.16 um contacts 0.07 um inside Activ and 0.11 um from
-GatPoly, a 0.18 um poly end cap; only the contacts' halving above is not
-the PCell's (salicided diffusion carries a finger's tens of uA over half its
-width).  The sink follows its rppd PCell
+GatPoly, a 0.18 um poly end cap.  The sink follows its rppd PCell
 (rppd_code.py, one straight stripe, square contacts): a PolyRes body under
 SalBlock, GatPoly heads with a row of contacts 0.2 um from the SalBlock,
 pSD and EXTBlock over all.  Layer numbers are those of sg13g2.lyp, rule
@@ -82,10 +73,7 @@ G2 = (0.74, 1.04)           # Metal2 jump track, 0.24 um over G1
 BUS_BOT = -0.12             # lower bus, 0.24 um over the row below's G2
 BUS_TOP = -0.10             # upper bus, 0.24 um under G1
 BUS_GAP = 0.15              # bus to bus, a share of W: less x to dr coupling
-BUS_H = 0.90                # at most
-BUS_PAD = 0.30              # at least, over the Activ's bottom: one Via1 on its pad
-BUS_G1_SHARE = 1 / 3        # the upper bus stands this share of the free span under G1,
-                            # the rest over the lower bus (Metal2 sidewall goes as 1/space)
+BUS_H = 0.90                # at most: a bus over the other net's strips couples to them
 # under the row: dummy contact and the ptap strip (vss)
 DUMMY_PAD = (-0.43, -0.13)  # poly pad, 0.07 um over the ptap's Activ (Gat.d)
 DUMMY_CNT = (-0.36, -0.20)  # its Metal1 0.2 um from the strips' (M1.b)
@@ -96,15 +84,14 @@ ROW_GAP = 1.40              # next row's Activ bottom sits at W + ROW_GAP
 RING_W = 0.36         # ptap side columns of the ring
 RING_SP = 0.50        # ring to the widest row: clears the end dummy's pad (Gat.d, Cnt.e, M1.b)
 STRAP_W = {"sd": 1.0, "x": 0.71, "special": 0.4}   # x: two Via2 columns
-STRAP_GAP = 1.40      # straps stand this far apart: fewer of them cross the other net's buses, and
-                      # their Metal3 sidewall to a neighbour of another net falls as 1 / space
+STRAP_GAP = 0.80      # x straps stand this far from the s and dr straps
 TRUNK_H = 3.0         # at least: a trunk carries its net's whole current at J_MX
 EDGE_W = 0.6
 
-# DC maxima for electromigration, mA: the budgets (MT 5 mA, ST 0.15 mA at
-# code 7, iref 0.1 mA into CTm and its cascode replica, CTs under 10 uA)
-# with 10% margin; Mcas carries MT + ST, and the sink's worst case on top.
-CURRENT_MA = {"mt": 5.5, "st": 0.165, "mc": 5.665, "cm": 0.11, "cr": 0.11, "cs": 0.03}
+# DC maxima for electromigration, mA: the architecture's budgets (MT 5 mA,
+# ST 0.4 mA at code 7, iref 0.1 mA, the DAC reference 1 mA) with 10% margin;
+# Mcas carries MT + ST, and a sink's current when there is one.
+CURRENT_MA = {"mt": 5.5, "st": 0.44, "mc": 5.94, "cm": 0.11, "cr": 0.11, "cs": 0.03, "ref": 1.1}
 J_M1, J_MX, J_VIA = 1.0, 2.0, 0.4   # mA/um, mA/um, mA a cut (kit tech LEF)
 
 # the sink's DC maximum: x at most 0.5 V (0.42 V at tt) over its body at
@@ -259,17 +246,12 @@ class Island:
         ny = max(1, int((wf - 2 * CNT_ACT + CNT_SP) / (CNT + CNT_SP) + 1e-6))
         dy = 0 if ny == 1 else (wf - 2 * CNT_ACT - ny * CNT) / (ny - 1)
         cy = [CNT_ACT + j * (CNT + dy) for j in range(ny)] if ny > 1 else [(wf - CNT) / 2]
-        # a strip to a bus takes only the contacts on its bus's half of the
-        # finger, so the two nets' strips never face each other on Metal1
-        # and neither runs under the other's bus
-        half = {"A": [y for y in cy if y + CNT / 2 < wf / 2], "B": [y for y in cy if y + CNT / 2 > wf / 2]}
         for c, net in zip(self.cx, self.nets):
-            side = self.conn[net]
-            ys = half.get(side) or cy
-            for y in ys:
+            for y in cy:
                 lay.rect(CONT, c, y0 + snap(y), c + CNT, y0 + snap(y) + CNT)
-            lo = TAP_REACH if side == "down" else 0 if side != "B" or ys is cy else snap(ys[0]) - CNT_ACT
-            hi = M1_BAR[1] + W if side == "up" else W if side != "A" or ys is cy else snap(ys[-1]) + CNT + CNT_ACT
+            side = self.conn[net]
+            lo = TAP_REACH if side == "down" else 0
+            hi = M1_BAR[1] + W if side == "up" else W
             lay.rect(METAL[1], c - ov, y0 + lo, c + CNT + ov, y0 + hi)
             if side in ("A", "B"):
                 # up to two Via1 to the bus, on a pad wide enough for them
@@ -313,22 +295,10 @@ class Row:
         self.L = max(i.L for i in islands)
         self.gap = 2 * DUMMY_SP + self.L
         self.width = sum(i.width for i in islands) + self.gap * (len(islands) - 1)
-        self.extra = {}   # net -> mA that leaves the row on a bus of its own (the sink)
-        # each bus as tall as its row's current needs on one landing, as
-        # far as the row has room; the upper bus sits low enough in the
-        # strips' half to keep clear of the gate strap G1 as well as of the
-        # lower bus
         gap = max(M2_SP, snap(BUS_GAP * self.W))
-        room = snap((self.W + BUS_TOP - BUS_BOT - gap) / 2)
-        need = {side: max([self.current(n) for i in islands for n, sd in i.conn.items() if sd == side] or [0])
-                for side in ("A", "B")}
-        h = {side: min(BUS_H, room, max(BUS_PAD - (BUS_BOT if side == "A" else 0),
-                                        10 * GRID * math.ceil(need[side] / J_MX / (10 * GRID) - 1e-9)))
-             for side in ("A", "B")}
-        free = self.W + G1[0] - (BUS_BOT + h["A"]) - h["B"]
-        top = self.W + G1[0] - max(G1[0] - BUS_TOP, snap(BUS_G1_SHARE * free))
-        top = max(top, min(self.W + BUS_TOP, snap(self.W / 2 + h["B"])))
-        self.busy = {"A": (BUS_BOT, BUS_BOT + h["A"]), "B": (top - h["B"], top)}
+        h = min(BUS_H, snap((self.W + BUS_TOP - BUS_BOT - gap) / 2))
+        self.busy = {"A": (BUS_BOT, BUS_BOT + h), "B": (self.W + BUS_TOP - h, self.W + BUS_TOP)}
+        self.extra = {}   # net -> mA that leaves the row on a bus of its own (the sink)
 
     def place(self, xc, y0):
         self.y0 = y0
@@ -412,15 +382,13 @@ class Row:
             lay.rect(CONT, x, a + CNT_ACT, x + CNT, a + CNT_ACT + CNT)
 
 
-def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y, straps):
-    """The rppd sink, upright right of the ring beside the first Mcas row:
-    its bottom head on that row's x bus (Metal2, side A) through a Via1
-    array and doubled on Metal3 from the row's last x strap, its top head
-    on the ring's right column by a Metal1 strap.  As the rppd PCell draws
-    one stripe: the PolyRes body under SalBlock (Sal.c beyond it across),
-    GatPoly heads of RES_HEAD with square contacts RES_SAL_CNT from the
-    SalBlock (Rppd.c), pSD and EXTBlock RES_PSD_OV around the poly (Rppd.b,
-    Rppd.d)."""
+def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y):
+    """The rppd sink, upright right of the ring: its top head on row's x bus
+    (Metal2, side A) through a Via1 array, its bottom head on the ring's
+    right column by a Metal1 strap.  As the rppd PCell draws one stripe:
+    the PolyRes body under SalBlock (Sal.c beyond it across), GatPoly heads
+    of RES_HEAD with square contacts RES_SAL_CNT from the SalBlock (Rppd.c),
+    pSD and EXTBlock RES_PSD_OV around the poly (Rppd.b, Rppd.d)."""
     w, l = sink["w"], sink["l"]
     assert w * J_RPPD >= ma, f"x{sink['name']}: {w:g} um of rppd for {ma:.2f} mA"
     pieces = [(a, b) for side, a, net, b in row.bus if side == "A"]
@@ -429,8 +397,8 @@ def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y, straps):
     band = (row.y0 + row.busy["A"][0], row.y0 + row.busy["A"][1])
     x0, x1 = ring_x1 + RES_RING_SP + RES_SAL_OV, ring_x1 + RES_RING_SP + RES_SAL_OV + w
     m0, m1 = x0 + RES_POLY_OV - 0.05, x1 - RES_POLY_OV + 0.05    # the PCell's Metal1, 0.05 um over the contacts
-    bot = band[1] + RES_SAL_CNT + CNT + RES_M1_OV                 # the bottom pad's Metal1 meets the band
-    top = bot + l
+    top = band[0] - RES_SAL_CNT - CNT - RES_M1_OV                 # the top pad's Metal1 meets the band
+    bot = top - l
     # body
     lay.rect(POLYRES, x0, bot, x1, top)
     for layer in (SALBLOCK, EXTBLOCK):
@@ -441,7 +409,7 @@ def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y, straps):
     spare = snap((w - 2 * RES_POLY_OV - n * (CNT + CNT_SP) + CNT_SP) / 2)
     assert n * I_RPPD_CONT >= ma, f"x{sink['name']}: {n} contacts a head for {ma:.2f} mA"
     pads = []
-    for edge, d in ((bot, -1), (top, 1)):
+    for edge, d in ((top, 1), (bot, -1)):
         lay.rect(GATPOLY, x0, edge, x1, edge + d * RES_HEAD)
         for layer in (PSD, EXTBLOCK):
             lay.rect(layer, x0 - RES_PSD_OV, edge, x1 + RES_PSD_OV, edge + d * (RES_HEAD + RES_PSD_OV))
@@ -450,25 +418,17 @@ def draw_sink(lay, sink, ma, row, x, ring_x1, ring_y, straps):
             cx = x0 + RES_POLY_OV + spare + i * (CNT + CNT_SP)
             lay.rect(CONT, cx, c0, cx + CNT, c0 + d * CNT)
         pads.append((c0 - d * RES_M1_OV, c0 + d * (CNT + RES_M1_OV)))
-    # x: the bottom pad's Metal1 down through the band, Via1 and Via2 there,
-    # Metal2 back to the bus and Metal3 back to the row's last x strap
-    lay.rect(METAL[1], m0, band[0], m1, pads[0][0])
+    # x: the top pad's Metal1 up through the band, Via1 there, Metal2 back to the bus
+    lay.rect(METAL[1], m0, pads[0][0], m1, band[1])
     cuts = lay.vias(1, m0, band[0], m1, band[1])
     assert cuts * J_VIA >= ma, f"x{sink['name']}: {cuts} Via1 for {ma:.2f} mA"
+    assert (band[1] - band[0]) * J_MX >= ma, f"x{sink['name']}: the Metal2 to x is too narrow"
     lay.rect(METAL[2], xb - VIA_W, band[0], m1, band[1])
-    mine = [st_ for st_ in straps if st_[2] == x and any(sg[2] == band[0] for sg, _, _ in st_[3])]
-    a, b = max(mine, key=lambda st_: st_[1])[:2]
-    assert not [st_ for st_ in straps if st_[1] > b and st_[4][0] < band[1] and st_[4][1] > band[0]], \
-        f"x{sink['name']}: a strap stands between the last x strap and the sink"
-    lay.rect(METAL[3], a, band[0], m1, band[1])
-    cuts = lay.vias(2, m0, band[0], m1, band[1])
-    assert cuts * J_VIA >= ma, f"x{sink['name']}: {cuts} Via2 for {ma:.2f} mA"
-    assert 2 * (band[1] - band[0]) * J_MX >= ma, f"x{sink['name']}: the Metal2 and Metal3 to x are too narrow"
-    # vss: a Metal1 strap from over the top pad to the ring's right column
+    # vss: a Metal1 strap from under the bottom pad to the ring's right column
     strap = max(ma / J_M1, RES_M1_OV * 2 + CNT)
-    hi = pads[1][0] + strap
-    assert hi <= ring_y[1], f"x{sink['name']}: reaches over the ring"
-    lay.rect(METAL[1], ring_x1 - RING_W, pads[1][0], m1, hi)
+    lo = pads[1][0] - strap
+    assert ring_y[0] <= lo, f"x{sink['name']}: reaches under the ring"
+    lay.rect(METAL[1], ring_x1 - RING_W, lo, m1, pads[1][0])
 
 
 # ---------------------------------------------------------------- floorplan
@@ -499,13 +459,13 @@ def st_row(st, cs, n_st, n_left, n_right, nets, conn_st, conn_cs):
 def build(devices, out):
     sinks = [d for d in devices.values() if d["model"] == "rppd"]
     devices = {k: d for k, d in devices.items() if d["model"] != "rppd"}
-    assert set(devices) == set(CURRENT_MA), f"venla_core holds {sorted(devices)}: this floorplan draws {sorted(CURRENT_MA)}"
-    mt, st, mc, cm, cr, cs = (devices[k] for k in ("mt", "st", "mc", "cm", "cr", "cs"))
+    mt, st, mc, cm, cr, cs, rf = (devices[k] for k in ("mt", "st", "mc", "cm", "cr", "cs", "ref"))
     s, x, dr, vss = mt["s"], mt["d"], mc["d"], mt["b"]
-    gm, ga, vcas, vb, va, xr = mt["g"], st["g"], mc["g"], cm["g"], cs["g"], cm["d"]
+    gm, ga, vcas, vb, va, xr, ref = mt["g"], st["g"], mc["g"], cm["g"], cs["g"], cm["d"], rf["d"]
     # the circuit this floorplan is drawn for
     assert (st["d"], st["s"], mc["s"], cr["g"], cr["d"], cr["s"]) == (x, s, x, vcas, vb, xr)
-    assert (cm["s"], cs["s"], cs["d"]) == (vss, vss, va)
+    assert (cm["s"], cs["s"], cs["d"], rf["g"], rf["s"]) == (vss, vss, va, vb, vss)
+    assert rf["ng"] % 2 == 0 and math.isclose(rf["w"] / rf["ng"], cm["w"] / cm["ng"]), "the DAC reference: CTm's fingers, half each side"
     assert all(d["b"] == vss for d in devices.values()), "lv NMOS bodies are the substrate, vss"
     assert len(sinks) <= 1, "one rppd at most, the sink from x to vss"
     sink = sinks[0] if sinks else None
@@ -524,7 +484,10 @@ def build(devices, out):
     n_mt_l = mt["ng"] // 2
     rows = [st_row(st, cs, st["ng"] - st["ng"] // 2, quarter[0], quarter[2], (s, x, vss, va), conn_st, conn_cs),
             Row([Island(mt, n_mt_l, s, x, conn_st),
+                 Island(rf, rf["ng"] // 2, vss, ref, {vss: "down", ref: "A"}, special=True),
                  Island(cm, cm["ng"], vss, xr, {vss: "down", xr: "B"}, special=True),
+                 Island(rf, rf["ng"] // 2, *((vss, ref) if (rf["ng"] // 2) % 2 == 0 else (ref, vss)),
+                        {vss: "down", ref: "A"}, special=True),
                  Island(mt, mt["ng"] - n_mt_l, *((s, x) if (mt["ng"] - n_mt_l) % 2 == 0 else (x, s)), conn_st)],
                 gm),
             st_row(st, cs, st["ng"] // 2, quarter[3], quarter[1], (s, x, vss, va), conn_st, conn_cs)]
@@ -533,9 +496,7 @@ def build(devices, out):
     # Mcas rows about as wide, CTr at the centre of the first
     conn_mc = {x: "A", dr: "B"}
     cr_isl = lambda: Island(cr, cr["ng"], xr, vb, {xr: "A", vb: "B"}, reach=True)
-    # source-drain-source: dr's strips each shared by two fingers, x at the
-    # island's ends, so dr has the fewest strips and the least junction
-    mc_isl = lambda n, start=x: Island(mc, n, start, x if start == dr else dr, conn_mc)
+    mc_isl = lambda n, start=dr: Island(mc, n, start, x if start == dr else dr, conn_mc)
     n1 = 2
     while 2 * (n1 + 2) <= mc["ng"] and Row([mc_isl(n1 + 2), cr_isl(), mc_isl(n1 + 2)], vcas).width <= width:
         n1 += 2
@@ -545,11 +506,9 @@ def build(devices, out):
         cap += 2
     rest = mc["ng"] - 2 * n1
     n_rows = math.ceil(rest / cap) if rest > 0 else 0
-    mrows = [Row([mc_isl(n1), cr_isl(), mc_isl(n1, x if n1 % 2 == 0 else dr)], vcas)]
-    pairs = rest // 2            # even islands, each x ... x
+    mrows = [Row([mc_isl(n1), cr_isl(), mc_isl(n1, dr if n1 % 2 == 0 else x)], vcas)]
     for i in range(n_rows):
-        n = 2 * (pairs // n_rows + (1 if i < pairs % n_rows else 0)) + (rest % 2 if i == n_rows - 1 else 0)
-        mrows.append(Row([mc_isl(n)], vcas))
+        mrows.append(Row([mc_isl(rest // n_rows + (1 if i < rest % n_rows else 0))], vcas))
     rows += mrows
     lower, upper = rows[:3], rows[3:]
 
@@ -564,7 +523,7 @@ def build(devices, out):
     lay = Layout("venla_core")
     if sink:
         # the sink's current reaches its bus through the top row's x straps
-        mrows[0].extra[x] = sink_ma
+        rows[-1].extra[x] = sink_ma
 
     # ring: a ptap under every row, one over the last, two side columns
     for r in rows:
@@ -579,6 +538,8 @@ def build(devices, out):
             yy = snap(y_lo + CNT_ACT + j * (CNT + CNT_SP))
             lay.rect(CONT, a + (RING_W - CNT) / 2, yy, a + (RING_W + CNT) / 2, yy + CNT)
     lay.label(1, vss, ring_x0, y_lo, ring_x0 + RING_W, y_lo + RING_W)
+    if sink:
+        draw_sink(lay, sink, sink_ma, rows[-1], x, ring_x1, (y_lo, y_hi))
 
     # devices and gate straps; gm and vcas leave left, ga right
     exits = {gm: (edge_l, None), vcas: (edge_l, None), ga: (None, edge_r)}
@@ -589,14 +550,15 @@ def build(devices, out):
     # Metal3 straps: (x0, x1, net, landings [(segment, via x0, via x1)], y span)
     m1 = rows[1]
     va_band = (m1.y0 + 0.1, m1.y0 + 0.6)          # va leaves on Metal4 here
-    xr_band = (m1.y0 + 0.9, m1.y0 + 1.3)          # and xr here, to the left
+    ref_band = (m1.y0 + 0.9, m1.y0 + 1.3)         # and ref here, to the left
     trunk_h = {net: max(TRUNK_H, 10 * GRID * math.ceil(sum(r.current(net) for r in rs) / J_MX / (10 * GRID) - 1e-9))
                for net, rs in ((s, lower), (dr, upper))}
     trunk_s = (rows[0].y0 + TAP[0] - 0.6 - trunk_h[s], rows[0].y0 + TAP[0] - 0.6)
     top_tap = rows[-1].y0 + rows[-1].W + ROW_GAP + TAP[1]
     trunk_d = (top_tap + 0.6, top_tap + 0.6 + trunk_h[dr])
     reach = {s: (lower, trunk_s), dr: (upper, trunk_d), x: (rows, None),
-             va: ([rows[0], rows[2]], va_band), vb: ([rows[1], rows[3]], None), xr: ([rows[1], rows[3]], xr_band)}
+             va: ([rows[0], rows[2]], va_band), vb: ([rows[1], rows[3]], None), xr: ([rows[1], rows[3]], None),
+             ref: ([rows[1]], ref_band)}
     straps = []
 
     def free(a, b):
@@ -622,21 +584,24 @@ def build(devices, out):
         group = [(r, i) for r, i in cts if half(sum(i.g1) / 2)]
         lo, hi = max(i.g1[0] for r, i in group), min(i.g1[1] for r, i in group)
         if hi - lo >= sw:         # one strap lands on both rows' CTs
-            placed = strap((lo + hi - sw) / 2, (lo + hi + sw) / 2, va, need=len(group))
-            assert placed, "no va strap on both rows' CTs"
+            assert strap((lo + hi - sw) / 2, (lo + hi + sw) / 2, va, need=len(group))
         else:
             for r, i in group:   # one each, joined on the Metal4 band
                 c = sum(i.g1) / 2
-                placed = strap(c - sw / 2, c + sw / 2, va, only=[r])
-                assert placed, "no va strap on a CTs island"
+                assert strap(c - sw / 2, c + sw / 2, va, only=[r])
     ctm = next(i for i in rows[1].islands if i.dev is cm)
     ctr = next(i for i in rows[3].islands if i.dev is cr)
     side = {net: k for k, (a, net, b) in ctr.bus.items()}
     vb_lo = max(ctm.g1[0], ctr.bus[side[vb]][0])
     xr_hi = min(ctm.bus["B"][2], ctr.bus[side[xr]][2])   # CTm's drain and CTr's source
     assert xr_hi - vb_lo >= 2 * sw + M2_SP, "no room for the vb and xr straps"
-    placed = strap(vb_lo, vb_lo + sw, vb, need=2), strap(xr_hi - sw, xr_hi, xr, need=2)
-    assert all(placed), "the vb or xr strap misses CTm or CTr"
+    assert strap(vb_lo, vb_lo + sw, vb, need=2) and strap(xr_hi - sw, xr_hi, xr, need=2)
+    # ref: one strap on the middle of each half of the DAC reference
+    halves = [i for i in rows[1].islands if i.dev is rf]
+    for isl in halves:
+        c = (isl.x0 + isl.x1) / 2
+        assert free(c - sw / 2, c + sw / 2) and strap(c - sw / 2, c + sw / 2, ref), "no room for a ref strap"
+
     # regular straps mirrored about the centre, x and sd (s below, dr above) in turn
     kind = "x"
     pos = xc + max(max(abs(st_[0] - xc), abs(st_[1] - xc)) + STRAP_GAP for st_ in straps
@@ -678,18 +643,10 @@ def build(devices, out):
     for net, rs in ((s, lower), (dr, upper)):
         width_m3 = sum(b - a for a, b, n, _, _ in straps if n == net)
         assert width_m3 * J_MX >= sum(r.current(net) for r in rs) <= trunk_h[net] * J_MX, f"{net} straps too narrow"
-    # the bias nets' DC maxima: CTs's DAC current on va, iref through CTr on
-    # vb and through CTm on xr
-    bias_ma = {va: cs["ma"], vb: cr["ma"], xr: cm["ma"]}
     for a, b, net, lands, (lo, hi) in straps:
         lay.rect(METAL[3], a, lo, b, hi)
         for sg, c0, c1 in lands:
-            cuts = lay.vias(2, c0, sg[2], c1, sg[3], iny=VIA_SIDE)
-            assert net not in bias_ma or cuts * J_VIA >= bias_ma[net], f"{net}: {cuts} Via2"
-        assert net not in bias_ma or (b - a) * J_MX >= bias_ma[net], f"{net} strap too narrow"
-
-    if sink:
-        draw_sink(lay, sink, sink_ma, mrows[0], x, ring_x1, (y_lo, y_hi), straps)
+            lay.vias(2, c0, sg[2], c1, sg[3], iny=VIA_SIDE)
 
     # trunks and edge columns
     lay.rect(METAL[3], ring_x0, trunk_s[0], ring_x1, trunk_s[1])
@@ -714,22 +671,17 @@ def build(devices, out):
             va_x.append((a, b))
     lay.rect(METAL[4], va_x[0][0], va_band[0], edge_r, va_band[1])
     for a, b in va_x:
-        cuts = lay.vias(3, a, va_band[0], b, va_band[1], iny=VIA_SIDE)
-        assert cuts * J_VIA >= bias_ma[va], f"{va}: {cuts} Via3"
+        lay.vias(3, a, va_band[0], b, va_band[1], iny=VIA_SIDE)
     lay.label(4, va, edge_r - EDGE_W, va_band[0], edge_r, va_band[1])
     a, b, _, _, (lo, hi) = next(st_ for st_ in straps if st_[2] == vb)
-    vb_band = (hi - 0.5, hi)
-    lay.rect(METAL[4], edge_l, vb_band[0], b, vb_band[1])
-    lay.vias(3, a, vb_band[0], b, vb_band[1], iny=VIA_SIDE)
-    lay.label(4, vb, edge_l, vb_band[0], edge_l + EDGE_W, vb_band[1])
-    # xr, a port since the bias block regulates it, leaves left like vb
-    a, b, _, _, _ = next(st_ for st_ in straps if st_[2] == xr)
-    lay.rect(METAL[4], edge_l, xr_band[0], b, xr_band[1])
-    cuts = lay.vias(3, a, xr_band[0], b, xr_band[1], iny=VIA_SIDE)
-    assert cuts * J_VIA >= bias_ma[xr], f"{xr}: {cuts} Via3"
-    lay.label(4, xr, edge_l, xr_band[0], edge_l + EDGE_W, xr_band[1])
-    for net, band in ((va, va_band), (vb, vb_band), (xr, xr_band)):
-        assert (band[1] - band[0]) * J_MX >= bias_ma[net], f"{net}: Metal4 too narrow"
+    lay.rect(METAL[4], edge_l, hi - 0.5, b, hi)
+    lay.vias(3, a, hi - 0.5, b, hi, iny=VIA_SIDE)
+    lay.label(4, vb, edge_l, hi - 0.5, edge_l + EDGE_W, hi)
+    ref_x = sorted((a, b) for a, b, n, _, _ in straps if n == ref)
+    lay.rect(METAL[4], edge_l, ref_band[0], ref_x[-1][1], ref_band[1])
+    for a, b in ref_x:
+        lay.vias(3, a, ref_band[0], b, ref_band[1], iny=VIA_SIDE)
+    lay.label(4, ref, edge_l, ref_band[0], edge_l + EDGE_W, ref_band[1])
 
     # the cascode node keeps its name: a label on one of its straps
     a, b, _, _, (lo, hi) = next(st_ for st_ in straps if st_[2] == x)

@@ -24,13 +24,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RECORDS = {
-    # the circuit in ip/: the chosen sink candidate, carried in; its own sweeps on the
-    # schematic core until the extracted core's are recorded
-    "ip": ["doc/records/model_record_xsink_06m_l018_st256_c2_18.txt",
-           "doc/records/attempt_sink_15m_l018_d140_st320_c2_16_eight_codes_tt.txt",
-           "doc/records/attempt_sink_15m_l018_d140_st320_c2_16_base025_eight_codes_tt.txt"],
-    # the circuit before the sink, extracted core, tt: make eight-codes, the model beside it
-    "as_built_before_sink": ["doc/records/model_record_eight_codes_tt.txt"],
+    # the circuit in ip/, extracted core, tt: make eight-codes, the model beside it
+    "ip": ["doc/records/model_record_eight_codes_tt.txt"],
     # candidates with a sink at x, schematic core, tt: the model beside the first one's
     # sweep, and the chosen candidate's sweeps with both DAC bases
     "sink": ["doc/records/model_record_xsink_06m_l018_st256_c2_18.txt",

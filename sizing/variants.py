@@ -205,45 +205,8 @@ def main_transistor_replicas(finger):
     return main_transistor(finger, 0.13) + [edit(REF, w=round(10 * finger, 3)), edit(EDGE, w=round(9 * finger, 3))]
 
 
-# The candidates' edits below match the netlists before the chosen candidate,
-# sink_15m_l018_d140_st320_c2_16_base025, was carried into ip/ (commit 5feb0ca):
-# each record under doc/records reruns there. On today's netlists only as_built
-# applies, and it is that candidate with its own bias.
-# A stand-in for venla_bias with the ports of today's netlists, for judging the circuit in
-# ip/ on the model before its bias is drawn: iref straight into vb, the DAC's PMOS diode
-# (ten unit cells) fed a tenth of iref by a current-controlled source, vcas left to the
-# --next-bias servo. Candidates only, never a circuit of the IP.
-BIAS_STAND_IN = ("ip/venla_bias.sp", r"(?s)^\.subckt venla_bias .*?^\.ends venla_bias$", "\n".join([
-    ".subckt venla_bias iref vb vcas xr vbp vdd vss",
-    "* stand-in (sizing/variants.py): iref into vb, a tenth of it into the DAC's diode",
-    "viref iref vb 0",
-    "fdac vbp vss viref 0.1",
-    "xdiode vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=10",
-    "rvcas vcas vss 1e9",
-    ".ends venla_bias"]))
-
-# the tap and the coupling capacitor of today's top level
-TAP_NOW = (TOP, r"^xc2 rfout vss cap_cmim w=16u l=16u", "xc2 rfout vss cap_cmim w={w}u l={w}u")
-C1_NOW = (TOP, r"^xc1 dr rfout cap_cmim w=20u l=20u", "xc1 dr rfout cap_cmim w={w}u l={w}u")
-
 VARIANTS = {
     "as_built": [],
-    # the circuit in ip/ with the bias stand-in above, run with --next-bias
-    "carried_in": [BIAS_STAND_IN],
-    # with the redrawn core's wiring (dr 57 fF, x 100 fF) S21 at ss_hot is 11.63 dB
-    # (attempt_carried_in_new_wiring.txt): the tap again
-    # C2 12 um: S21 as with 16 um (11.61 dB at ss_hot). Failed
-    "carried_in_c2_12": [BIAS_STAND_IN, edit(TAP_NOW, w=12)],
-    "carried_in_c2_20": [BIAS_STAND_IN, edit(TAP_NOW, w=20)],
-    # C1 24 um: S21 0.5 dB lower (11.14 dB at ss_hot). Failed; so a smaller C1
-    "carried_in_c1_24": [BIAS_STAND_IN, edit(C1_NOW, w=24)],
-    # C1 16 um: the centring swings between two Lg (S11 dip 2.41 and 2.47 GHz) and stops. Failed
-    "carried_in_c1_16": [BIAS_STAND_IN, edit(C1_NOW, w=16)],
-    # C1 14 um: not run to its end (stopped with C1 16 um's run)
-    "carried_in_c1_14": [BIAS_STAND_IN, edit(C1_NOW, w=14)],
-    # C1 18 um: S21 11.66 dB at ss_hot and no code of ss_hot in the slope window. Failed;
-    # C1 20 um and C2 16 um stay
-    "carried_in_c1_18": [BIAS_STAND_IN, edit(C1_NOW, w=18)],
     # the sink transconductor, judged centred and wire-loaded with --next-bias, five corners
     # (doc/records/attempt_NAME.txt). Floors below are tt, ss_cold, ss_hot, ff_hot in dBm.
     # No tap: floors +21.7, +15.2, +10.1, +3.3; smallest third order at 5, 2, 1, 6. Fails at
@@ -614,7 +577,7 @@ def xs_servo(target):
         "bxsdrive xsdrive 0 v = 0.9 + 1000 * v(xsfiltered)",
         "rxsdrive xsdrive vcas 2k noisy=0",
         ".ends venla_core"])),
-        (TOP, r"^xbias iref vb vcas xr vbp vdd vss venla_bias$", "xbias iref vb vcas_bias xr vbp vdd vss venla_bias")]
+        (TOP, r"^xbias iref vcas vbp ref vdd vss venla_bias$", "xbias iref vcas_bias vbp ref vdd vss venla_bias")]
 
 
 XS_SERVO = xs_servo(XS_TARGET_V)
@@ -642,10 +605,7 @@ def wiring() -> dict:
             loads[pair] = loads.get(pair, 0.0) + float(words[3])
     if not loads:
         raise SystemExit(f"variants: {EXTRACTED} holds no wiring capacitor")
-    # only nets the schematic core has: the extraction's own nodes (an rppd body's) float there
-    nets = set(re.findall(r"[a-z_][a-z0-9_]*", (ROOT / CORE).read_text().lower()))
-    return {pair: value for pair, value in sorted(loads.items(), key=lambda item: -item[1])
-            if value >= WIRING_FLOOR and set(pair) <= nets}
+    return {pair: value for pair, value in sorted(loads.items(), key=lambda item: -item[1]) if value >= WIRING_FLOOR}
 
 
 def wiring_edit(loads: dict):

@@ -58,11 +58,11 @@ def test_a_slope_outside_the_window_is_never_picked(slopes):
 
 
 def test_slopes_on_the_edges_qualify():
-    # 2.7 and 3.3 less the recorded errors -0.017 and +0.060
-    assert trim.SLOPE_GUARD == (-0.017, 0.06)
-    assert trim.window() == (2.717, 3.24)
-    codes = [prediction(0, 1.0, 2.717, 2.717, 2.717), prediction(1, 2.0, 3.24, 3.24, 3.24),
-             prediction(2, 3.0, 3.0, 2.717, 3.24)]
+    # 2.7 and 3.3 less the recorded errors +0.006 and +0.026
+    assert trim.SLOPE_GUARD == (0.006, 0.026)
+    assert trim.window() == (2.694, 3.274)
+    codes = [prediction(0, 1.0, 2.694, 2.694, 2.694), prediction(1, 2.0, 3.274, 3.274, 3.274),
+             prediction(2, 3.0, 3.0, 2.694, 3.274)]
     assert trim.pick(codes)[0] == 2
     assert trim.pick(codes[:2])[0] == 1
 

@@ -18,21 +18,14 @@ BEAT = 1 / (F2 - F1)
 SETTLE = 30e-9
 RECORD = 2 * BEAT
 STEP = 1e-12
-# The tones rise over RAMP with a raised cosine. Started abruptly, a sine
-# leaves a net charge of about A/omega on the DC blocks Cm and Ca, which
-# drains through Rm and Ra over some 200 ns and moves the gain during the
-# record; that drift leaks into the empty bins beside the tones. At ff_hot on
-# a deep null it stood 18 dB under the IM3 at -38 dBm; the ramp takes the
-# empty bins 8.7 dB lower (doc/failures.rst, "Two-tone floor at a deep null").
-RAMP = 2e-9
 OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18"
 
 
 def deck(code, pin, auxen, output, step=STEP):
     vemf = (8 * 50 * 1e-3 * 10 ** (pin / 10)) ** 0.5
     return lna_deck(f"VENLA two-tone, {pin} dBm a tone, code {code}, auxen {auxen}", code, auxen, f"""* two tones of {pin} dBm available power each from 50 ohm
-btone src 0 v = {vemf:.9e} * (sin(2 * pi * {F1:.6e} * time) + sin(2 * pi * {F2:.6e} * time))
-+ * (time < {RAMP:.3e} ? 0.5 * (1 - cos(pi * time / {RAMP:.3e})) : 1)
+vtone1 src1 0 dc 0 sin(0 {vemf:.9e} {F1:.6e} 0 0 0)
+vtone2 src src1 dc 0 sin(0 {vemf:.9e} {F2:.6e} 0 0 0)
 rsource src rfin 50
 rload rfout 0 50
 

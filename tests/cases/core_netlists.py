@@ -1,8 +1,5 @@
 """Netlists of venla_core as signoff serves them: the schematic, one instance
-a device, and an extraction, one instance a finger, some drawn drain to source.
-SCHEMATIC, EXTRACTED, ST_ALL_FLIPPED and SINK are the circuit before the sink
-transconductor (the DAC reference xref beside CTm, its drain ref a port);
-CORE is the sink transconductor as ip/venla_core.sp holds it."""
+a device, and an extraction, one instance a finger, some drawn drain to source."""
 
 SCHEMATIC = """* venla_core
 .subckt venla_core gm ga s dr vb va vcas ref vss
@@ -55,20 +52,3 @@ SINK = SCHEMATIC.replace(
     "xmc dr vcas x vss sg13_lv_nmos w=1232u l=0.18u ng=308").replace(
     "xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8\n",
     "xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8\nxxsink x vss vss rppd w=4u l=10u\n")
-
-# the sink transconductor: no DAC reference, CTm's drain xr a port, ST 320 um,
-# Mcas 912 um at 0.18 um, CTr at Mcas's density, and the rppd sink from x
-CORE = """* venla_core
-.subckt venla_core gm ga s dr vb va vcas xr vss
-xmt x gm s vss sg13_lv_nmos w=80u l=0.13u ng=50
-xst x ga s vss sg13_lv_nmos w=320u l=0.13u ng=160
-xmc dr vcas x vss sg13_lv_nmos w=912u l=0.18u ng=228
-xxsink x vss vss rppd w=4u l=3.97u
-xcm xr vb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-xcr vb vcas xr vss sg13_lv_nmos w=14u l=0.18u ng=4
-xcs va va vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-.ends venla_core
-"""
-
-# the same core with no sink
-CORE_NO_SINK = CORE.replace("xxsink x vss vss rppd w=4u l=3.97u\n", "")
