@@ -17,6 +17,8 @@ auxen      input      high in operation, low turns ST off and keeps MT biased
 vdd, vss   supply     1.08 to 1.32 V
 =========  =========  ==============================================================
 
+Every figure in this datasheet is taken with vdd and vss ideal at the IP's pins, and with the 50 ohm source, the load and both pads' iovss returned to vss. Inductance shared between vss and that RF ground feeds the output back to the input and was seen to make VENLA unstable, and inductance in series with vdd was seen to take S21 under the specification's 11 dB. So vss must join the RF ground directly, and vdd needs a low impedance at 2.44 GHz at the IP's pins.
+
 Operation
 ---------
 

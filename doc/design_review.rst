@@ -253,3 +253,9 @@ The plan went through a design review that worked concrete cases through it, and
      - Candidates vary two or three knobs together: the sink's current, Mcas's length and current density, ST's width, C2 and the tap.
      - variants records at five corners
      - built: a 1.5 mA sink with a 0.18 um Mcas at 140 um/mA, ST at 320 um and a quarter-unit DAC base lines up all four corners on the model
+   * - 44
+     - Inductance shared by vss and the RF ground, or in series with vdd, made VENLA unstable or cut S21.
+     - medium
+     - Datasheet, "Pins": figures assume ideal vdd and vss; vss joins RF ground directly.
+     - datasheet, "Pins"
+     - applied

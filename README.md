@@ -25,7 +25,7 @@ VENLA is a 2.4 GHz low-noise amplifier IP for the Bluetooth Low Energy receiver 
 
 ## Results
 
-Figures tagged extracted come from `signoff run signoff/venla.toml`, run by `.ci/run` on a fresh clone, over its five corners with venla_core's extracted layout (capacitance only) and the other blocks as schematics. Those tagged model come from the Volterra model in the same run, those tagged logic from the register's Icarus benches, and those tagged flow from its OpenROAD flow. The small-signal figures hold at all eight trim codes, and the two-tone figures are at the code that the trim procedure picks (code 7 at tt).
+Figures tagged extracted come from `signoff run signoff/venla.toml`, run by `.ci/run` on a fresh clone, over its five corners with venla_core's extracted layout (capacitance only) and the other blocks as schematics, with vdd and vss ideal at the IP's pins (datasheet, "Pins"). Those tagged model come from the Volterra model in the same run, those tagged logic from the register's Icarus benches, and those tagged flow from its OpenROAD flow. The small-signal figures hold at all eight trim codes, and the two-tone figures are at the code that the trim procedure picks (code 7 at tt).
 
 | figure | limit | result | where | source |
 |---|---|---|---|---|
