@@ -216,3 +216,8 @@ In ST's current a code, what the nulls ask of the DAC is this. With a base near 
 
 
 The mended Mcas fit and the slope guard changed the verdict on the quarter-unit base. Rerun with both (``python3 sizing/variants.py sink_15m_l018_d140_st320_c2_16_base025 --corners tt,ss_cold,ss_hot,ff_hot,ff_cold --next-bias``, attempt_sink_15m_l018_d140_st320_c2_16_base025_mended_fit.txt, model and schematic), the trim picks codes 2, 2, 4 and 3 at tt, ss_cold, ss_hot and ff_hot (+9.19, +6.25, +7.80 and +10.45 dBm, +7.09 dBm at code 6 at ff_cold), the third order is smallest at 3, 2, 2 and 5, the floors are +12.2, +14.3, +21.1 and +20.9 dBm, S21 12.04 to 13.63 dB, NF 2.26 dB at tt and 2.77 dB at worst, 9.94 mW and the figure of merit 14.0 dB on the model. This is the chosen candidate. Its eight-code two-tone sweep at tt (attempt_..._base025_eight_codes_tt.txt, schematic) runs from +4.64 dBm at code 0 to +10.48 dBm at code 3; codes 3 to 7 bend their upper product's slope under 2.7, so the best qualifying code is 2 (+9.37 dBm, slopes 2.85, 2.89 and 2.81), which the trim picks; the model lies within 0.2 dB and 0.06 in slope of the worse product at every code. With the two-tone IIP3 the figure of merit at tt is 14.2 dB. At ff_hot the sweep stops at -38 dBm, where the deepest code's IM3 stands only 18.3 dB over the numerical floor at the bench's 1 ps step and 18.2 dB at 0.5 ps (``..._base025_eight_codes_ff_hot_1ps.txt``, ``..._half_step.txt``): the floor, -156 dBm a bin, does not move with the step, so it is the solver's tolerance (reltol 1e-5) that a sweep of this null needs tightened, with its time measured first. Over 30 mismatch samples at tt (``--bench trim_mc``, schematic) the trim picks codes 1 to 4 in every sample (1 in 14, 2 in 7, 3 in 6, 4 in 3) with the DAC unit at 0.84 to 1.05 uA (6.1 % sigma), but the stand-in holds x - s at 420 mV in every sample, so the bias's own mismatch, which spreads x - s by 17.5 mV sigma on the circuit as built, is not in this figure.
+
+Two-tone bench over its time-out
+--------------------------------
+
+The two-tone bench's time-out was 20 minutes, set when venla_core was a schematic. On the extracted core, one device a finger, the bench took 18 minutes alone at tt (``signoff sim signoff/venla.toml twotone --corner tt``, 78 CPU minutes over its five transients), and in a run of ``.ci/run`` beside the other corners' benches it did not finish in 20, so model_agreement gave no value and the run failed. The bench now has signoff's default of 30 minutes; what it simulates and the rows it feeds are unchanged.
