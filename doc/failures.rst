@@ -220,4 +220,4 @@ The mended Mcas fit and the slope guard changed the verdict on the quarter-unit 
 Two-tone bench over its time-out
 --------------------------------
 
-The two-tone bench's time-out was 20 minutes, set when venla_core was a schematic. On the extracted core, one device a finger, the bench took 18 minutes alone at tt (``time signoff sim signoff/venla.toml twotone --corner tt``, 17 min 57 s, 78 CPU minutes over its five transients; doc/records/twotone_time_tt.txt), and in a run of ``.ci/run`` beside the other corners' benches it did not finish in 20, so model_agreement gave no value and the run failed. The bench now has signoff's default of 30 minutes; what it simulates and the rows it feeds are unchanged.
+The two-tone bench's time-out was 20 minutes, set when venla_core was a schematic. On the extracted core, one device a finger, the bench took 17 min 57 s alone at tt (``time signoff sim signoff/venla.toml twotone --corner tt``, 78 CPU minutes over its five transients; doc/records/twotone_time_tt.txt), and in a run of ``.ci/run`` beside the other corners' benches it did not finish in 20, so model_agreement gave no value and the run failed. The bench now has signoff's default of 30 minutes; what it simulates and the rows it feeds are unchanged.
